@@ -1,0 +1,59 @@
+# ==============================================================================
+#  Makefile  Build, simulate and check rigel-drive
+# ==============================================================================
+
+SHELL    := bash
+PYTHON   ?= python3
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CONFIG   := signoff/rigel_drive.toml
+
+export XSCHEM_USER_LIBRARY_PATH := $(CURDIR)/cells
+
+CELLS    := rigel_bias rigel_input_match rigel_driver rigel_output_stage rigel_balun
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+BENCHES  := sparam power balun inductor system transitions powerdown quiescent bias_loop driver
+
+.PHONY: all netlists rtl results check clean
+
+all: results
+
+# ------------------------------------------------------------------------------
+#  Netlists and RTL
+# ------------------------------------------------------------------------------
+
+netlists: $(NETLISTS)
+
+# xschem comments out the top cell's .subckt lines, so they are restored here.
+build/netlist/%.spice: cells/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o $(@D) $<
+	sed -i -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $@
+	grep -q '^\.subckt $*' $@
+
+rtl: build/rtl/rigel_sequencer.vvp
+
+build/rtl/rigel_sequencer.vvp: rtl/rigel_sequencer.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ $<
+
+# ------------------------------------------------------------------------------
+#  Typical-corner results
+# ------------------------------------------------------------------------------
+
+results: netlists rtl
+	@for bench in $(BENCHES); do \
+	    signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
+	done
+
+# ------------------------------------------------------------------------------
+#  Test command
+# ------------------------------------------------------------------------------
+
+check: netlists rtl
+	$(PYTHON) -m pytest -q tests
+	signoff run $(CONFIG)
+	@echo "Pending items (signoff/pending):"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,36 @@
+power  Swept tone through the rigel-drive chain
+* ==============================================================================
+*  power.sp  Swept 2.45 GHz tone: compression, efficiency and stress
+* ==============================================================================
+
+.include $ROOT/spice/rigel_drive.spice
+.include $ROOT/benches/board.spice
+.include $ROOT/build/probes/power.spice
+
+* Available power of the 100 ohm source is amplitude**2 / 200
+.param pin_dbm   = -30
+.param amplitude = {sqrt(200*1e-3*pwr(10, pin_dbm/10))}
+
+xrun_bias   run_bias   vlogic vlogic 0 sg13g2_buf_2
+xrun_output run_output vlogic vlogic 0 sg13g2_buf_2
+
+vsrc_p src_p 0 dc 0 sin(0 {amplitude}  2.45g)
+vsrc_n src_n 0 dc 0 sin(0 {-amplitude} 2.45g)
+rload  rfout 0 50
+
+xdut rfin_p rfin_n rfout iref run_bias run_output vdd vcc 0 rigel_core
+
+.save v(src_p) v(src_n) v(rfout) v(vdd_board) v(vcc_board) i(vvdd) i(vvcc) v(xdut.colp) v(xdut.coln)
+
+* 30 cycles a level, the last 8 of them kept
+.control
+foreach level -30 -26 -20 -16 -13 -10 -8 -6 -4 -2 0 2 4
+  alterparam pin_dbm = $level
+  reset
+  tran 2p 12.245n 8.98n 6p
+  write power_$level.raw
+  destroy all
+end
+.endc
+
+.end
