@@ -13,7 +13,9 @@ CELLS    := rigel_bias rigel_input_match rigel_driver rigel_output_stage rigel_b
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 BENCHES  := sparam power balun inductor system transitions powerdown quiescent bias_loop driver
 
-.PHONY: all netlists rtl results check clean
+PROBES   := build/probes/power.spice build/probes/transitions.spice
+
+.PHONY: all netlists rtl probes results check clean
 
 all: results
 
@@ -30,6 +32,12 @@ build/netlist/%.spice: cells/%.sch
 	sed -i -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $@
 	grep -q '^\.subckt $*' $@
 
+# Save lists of every npn13G2 terminal, for the stress figures
+probes: $(PROBES)
+
+build/probes/%.spice: benches/%.sp $(NETLISTS) spice/rigel_drive.spice rigel/probes.py rigel/netlist.py
+	$(PYTHON) -m rigel.probes $< $@
+
 rtl: build/rtl/rigel_sequencer.vvp
 
 build/rtl/rigel_sequencer.vvp: rtl/rigel_sequencer.sv
@@ -40,7 +48,7 @@ build/rtl/rigel_sequencer.vvp: rtl/rigel_sequencer.sv
 #  Typical-corner results
 # ------------------------------------------------------------------------------
 
-results: netlists rtl
+results: netlists rtl probes
 	@for bench in $(BENCHES); do \
 	    signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
 	done
@@ -49,7 +57,7 @@ results: netlists rtl
 #  Test command
 # ------------------------------------------------------------------------------
 
-check: netlists rtl
+check: netlists rtl probes
 	$(PYTHON) -m pytest -q tests
 	signoff run $(CONFIG)
 	@echo "Pending items (signoff/pending):"

@@ -5,6 +5,8 @@ Inductor model check at 2.45 GHz
 * zcm_ct_ohm is the impedance that each end sees when a and b are driven with
 * equal currents against the tap, the way the balun's collectors see it.
 
+.include $ROOT/spice/rigel_inductor.spice
+
 * ------------------------------------------------------------------------------
 *  Plain inductor, 3.9 nH
 * ------------------------------------------------------------------------------

@@ -27,8 +27,8 @@ xdut rfin_p rfin_n rfout iref run_bias run_output vdd vcc 0 rigel_core
 foreach level -30 -26 -20 -16 -13 -10 -8 -6 -4 -2 0 2 4
   alterparam pin_dbm = $level
   reset
-  tran 2p 12.245n 8.98n 6p
-  write power_$level.raw
+  tran 2p 12.2449n 8.8n 6p
+  write power_{$level}.raw
   destroy all
 end
 .endc

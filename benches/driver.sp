@@ -1,0 +1,146 @@
+driver  Input match and driver into the output stage
+* ==============================================================================
+*  driver.sp  Input match and driver into the output stage
+* ==============================================================================
+* driver_gain_db is the voltage gain from the open-circuit voltage of the
+* 100 ohm source to drvp-drvn. Taken from available power, with drvp-drvn
+* read across 100 ohm, the same gain would be 6 dB higher.
+
+* ------------------------------------------------------------------------------
+*  Supplies through the package
+* ------------------------------------------------------------------------------
+vvdd     vdd_board 0       {vdd}
+rpkg_vdd vdd_board vdd_pkg 0.2
+lpkg_vdd vdd_pkg   vdd     1n
+vvcc     vcc_board 0       {vcc}
+rpkg_vcc vcc_board vcc_pkg 0.2
+lpkg_vcc vcc_pkg   vcc     1n
+vvlogic  vlogic    0       {vlogic}
+
+* ------------------------------------------------------------------------------
+*  Run signals held high through kit buffers
+* ------------------------------------------------------------------------------
+xrun_bias   run_bias   vlogic vlogic 0 sg13g2_buf_2
+xrun_output run_output vlogic vlogic 0 sg13g2_buf_2
+
+* ------------------------------------------------------------------------------
+*  Reference current with its pin load
+* ------------------------------------------------------------------------------
+iiref 0    iref 100u
+riref iref 0    1meg
+ciref iref 0    0.5p
+
+* ------------------------------------------------------------------------------
+*  Differential source, 50 ohm a side
+* ------------------------------------------------------------------------------
+.param amplitude = 1m
+vsrc_p src_p  0      dc 0 ac 0.5  sin(0 {amplitude}  2.45g)
+vsrc_n src_n  0      dc 0 ac -0.5 sin(0 {-amplitude} 2.45g)
+rsrc_p src_p  rfin_p 50
+rsrc_n src_n  rfin_n 50
+
+* ------------------------------------------------------------------------------
+*  Chain from the pins to the pad
+* ------------------------------------------------------------------------------
+xbias   iref run_bias vb_in vb_tail vb_out vdd 0 loop loop  rigel_bias
+xmatch  rfin_p rfin_n inp inn vb_in 0                      rigel_input_match
+xdriver inp inn drvp drvn vb_tail vdd_driver 0             rigel_driver
+xoutput drvp drvn colp coln vb_out run_output vdd 0        rigel_output_stage
+xbalun  colp coln rfout vcc 0                              rigel_balun
+rpad    rfout 0 50
+
+xwire_inp  inp    0 cparasitic c=10f
+xwire_inn  inn    0 cparasitic c=10f
+xwire_drvp drvp   0 cparasitic c=15f
+xwire_drvn drvn   0 cparasitic c=15f
+xwire_colp colp   0 cparasitic c=30f
+xwire_coln coln   0 cparasitic c=30f
+xwire_bias vb_out 0 cparasitic c=20f
+
+* Driver supply alone, for its current
+vidd_driver vdd vdd_driver 0
+
+* ------------------------------------------------------------------------------
+*  Small signal, swept tone
+* ------------------------------------------------------------------------------
+* Each level runs 35 cycles and keeps the last 5, on whole cycles, for the
+* fundamental. The largest level sits about 2 dB past the driver's own 1 dB
+* point at tt, where the headroom of the pair and the tails is read.
+.control
+save rfin_p rfin_n drvp drvn vidd_driver#branch
+
+op
+let idd_driver_ma = 1000*i(vidd_driver)
+print idd_driver_ma
+
+ac lin 1 2.45g 2.45g
+let vin            = v(rfin_p) - v(rfin_n)
+let s11_db         = db(2*vin - 1)
+let driver_gain_db = db(v(drvp) - v(drvn))
+print s11_db driver_gain_db
+
+* Sweep results live in the constant plot, so every run can fill them
+setplot const
+compose levels values 0.005 0.03 0.05 0.065 0.075 0.085 0.095 0.11 0.125
+let count = length(levels)
+let base  = levels*0
+let gain  = levels*0
+let index = 0
+
+save inp inn drvp drvn xdriver.emit_p xdriver.emit_n
+while index < count
+  let level = levels[index]
+  alterparam amplitude = $&level
+  reset
+  tran 2p 14.2857n 12.2449n
+  linearize inp inn drvp drvn xdriver.emit_p xdriver.emit_n
+  let omega = 2*pi*2.45e9
+  let vb    = v(inp) - v(inn)
+  let vd    = v(drvp) - v(drvn)
+  let fb    = 2*sqrt(mean(vb*cos(omega*time))^2 + mean(vb*sin(omega*time))^2)
+  let fd    = 2*sqrt(mean(vd*cos(omega*time))^2 + mean(vd*sin(omega*time))^2)
+  let base[index] = fb
+  let gain[index] = db(fd/fb)
+  if index = count - 1
+    let pair_p = vecmin(v(drvn) - v(xdriver.emit_p))
+    let pair_n = vecmin(v(drvp) - v(xdriver.emit_n))
+    let tail_p = vecmin(v(xdriver.emit_p))
+    let tail_n = vecmin(v(xdriver.emit_n))
+    let pair   = pair_p*(pair_p lt pair_n) + pair_n*(pair_p ge pair_n)
+    let tail   = tail_p*(tail_p lt tail_n) + tail_n*(tail_p ge tail_n)
+    let vce_min_driver_v = pair*(pair lt tail) + tail*(pair ge tail)
+    let vce_min_pair_v   = pair
+    let vce_min_tail_v   = tail
+    let peak_p = vecmax(v(drvn) - v(xdriver.emit_p))
+    let peak_n = vecmax(v(drvp) - v(xdriver.emit_n))
+    let vce_max_pair_v = peak_p*(peak_p gt peak_n) + peak_n*(peak_p le peak_n)
+  end
+  let index = index + 1
+end
+
+* 1 dB point, interpolated on the base amplitude
+let drop  = gain[0] - gain
+let found = 0
+let index = 1
+while index < count
+  if found = 0
+    if drop[index] ge 1
+      let low   = index - 1
+      let share = (1 - drop[low])/(drop[index] - drop[low])
+      let driver_in_p1db_mv = 1000*(base[low] + share*(base[index] - base[low]))
+      let found = 1
+    end
+  end
+  let index = index + 1
+end
+
+print base gain
+if found = 1
+  print driver_in_p1db_mv
+else
+  echo "driver gain did not fall 1 dB over the sweep"
+end
+print vce_min_driver_v vce_min_pair_v vce_min_tail_v vce_max_pair_v
+.endc
+
+.end
