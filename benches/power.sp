@@ -20,11 +20,12 @@ rload  rfout 0 50
 
 xdut rfin_p rfin_n rfout iref run_bias run_output vdd vcc 0 rigel_core
 
-.save v(src_p) v(src_n) v(rfout) v(vdd_board) v(vcc_board) i(vvdd) i(vvcc) v(xdut.colp) v(xdut.coln)
+.save v(src_p) v(src_n) v(rfout) v(vdd_board) v(vcc_board) v(vcc) i(vvdd) i(vvcc)
+.save v(xdut.colp) v(xdut.coln) v(xdut.drvp) v(xdut.drvn)
 
 * 30 cycles a level, the last 8 of them kept
 .control
-foreach level -30 -26 -20 -16 -13 -10 -8 -6 -4 -2 0 2 4
+foreach level -30 -27 -24 -21 -19 -17 -15 -13 -11 -9 -7 -5 -3 -1 1 3
   alterparam pin_dbm = $level
   reset
   tran 2p 12.2449n 8.8n 6p

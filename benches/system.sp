@@ -22,7 +22,7 @@ xdut rfin_p rfin_n rfout en clk iref ready vdd vcc vlogic 0 rigel_drive
 .save v(src_p) v(src_n) v(rfout) v(en) v(vlogic)
 
 .control
-tran 5p 1.25u 0 15p
+tran 5p 1.25u 0 40p
 write system.raw
 .endc
 

@@ -45,7 +45,7 @@ rload  rfout 0 50
 xdut rfin_p rfin_n rfout en clk iref ready vdd vcc vlogic 0 rigel_drive
 
 .control
-tran 10p 4.4u
+tran 0.1n 4.4u
 write transitions.raw
 .endc
 

@@ -97,7 +97,11 @@ def power_levels(folder, cycles=8):
         third = measure.harmonic(time, output, F0, 3, cycles)
         supply = -(measure.harmonic(time, vectors["v(vdd_board)"] * vectors["i(vvdd)"], F0, 0, cycles)
                    + measure.harmonic(time, vectors["v(vcc_board)"] * vectors["i(vvcc)"], F0, 0, cycles))
+        drive = measure.harmonic(time, vectors["v(src_p)"] - vectors["v(src_n)"], F0, 1, cycles)
+        driver = measure.harmonic(time, vectors["v(xdut.drvp)"] - vectors["v(xdut.drvn)"], F0, 1, cycles)
         row = {"input_dbm": _source_level(vectors, cycles=cycles),
+               "driver_gain_db": measure.db(driver / drive),
+               "vcc_pin_v": measure.harmonic(time, vectors["v(vcc)"], F0, 0, cycles),
                "output_dbm": measure.dbm(fundamental, LOAD_OHMS),
                "hd3_dbc": 20 * math.log10(abs(third) / abs(fundamental)),
                "supply_w": supply,
@@ -125,6 +129,8 @@ def power(folder):
         return measure.at_level(levels, [row[key] for row in rows], level_in)
 
     say("gain_ss_db", rows[0]["output_dbm"] - rows[0]["input_dbm"])
+    # The driver's own compression at the P1dB drive shows which stage sets P1dB
+    say("driver_drop_db", rows[0]["driver_gain_db"] - there("driver_gain_db"))
     say("p1db_dbm", level_out)
     say("pin_1db_dbm", level_in)
     say("pae_pct", measure.efficiency_pct(level_out, level_in, there("supply_w")))
@@ -134,6 +140,7 @@ def power(folder):
     for side in ("colp", "coln"):
         for part in ("dc", "trough", "peak", "fund"):
             say(f"{side}_{part}_v", there(f"{side}_{part}_v"))
+    say("dc_drop_mv", 1e3 * (there("vcc_pin_v") - min(there("colp_dc_v"), there("coln_dc_v"))))
     plus, minus = there("colp_fund_v"), there("coln_fund_v")
     say("swing_imbalance_pct", 200 * abs(plus - minus) / (plus + minus))
 

@@ -1,0 +1,81 @@
+.. ============================================================================
+..  design_review.rst  Review findings of the rigel-drive plan and their runs
+.. ============================================================================
+
+Design review
+=============
+
+1 Findings
+----------
+
+The block plan was reviewed before any design work by reviewers who had no
+part in it and were given only the specification and the plan. They worked
+concrete cases by hand and ran no simulation. A second reading of the plan and
+the specification added case S1. Each finding below held for the plan and was
+fixed in it or in the design. The table gives the test or run that covers each
+finding and what that run showed, all on the schematic.
+
+.. list-table:: Review findings
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - R1
+     - slow_hot, vcc 0.8 V: a collector fed through its lattice inductor and an output-node choke in series drops 0.15 to 0.28 V at 9 mA, leaving too little swing for P1dB
+     - blocks p1db, pae
+     - Centre-tapped shunt inductor across the collectors with its tap on vcc, no output-node choke. The inductor models carry a metal DC resistance apart from the loss that sets Q = 10
+     - power bench, row collector_drop (DC drop at P1dB at most 30 mV); inductor bench, row inductor_q and rdc_ct_ohm. RUN_R1
+   * - R2
+     - Any corner: an ideal lattice leaves the collector common mode near 500 ohm, so the worse collector swings 12 to 45 % more than the other and P1dB loses 1 to 3 dB
+     - blocks p1db
+     - The centre-tapped coil gives a low common-mode impedance at f0, and the lattice is retuned around it for equal swings
+     - balun bench, row balun_balance (imbalance at most 5 %); power bench, row collector_balance at P1dB. RUN_R2
+   * - R3
+     - Every corner: an undegenerated driver pair compresses 13 to 18 dB before the system P1dB drive
+     - blocks p1db, pae
+     - Driver on split tails with rppd degeneration between the emitters
+     - power bench, row driver_linearity (the driver's own gain drop at the P1dB drive at most 0.5 dB); driver bench at slow_hot and slow_cold. RUN_R3
+   * - R4
+     - Cold corners: the mirror's reference device sees 2 Vbe, 1.62 to 1.73 V, from collector to emitter
+     - blocks vce_peak
+     - sg13_hv NMOS cascode between the iref pin and the reference collector, gate on vdd
+     - power and transitions benches judge every npn13G2, bias devices included. RUN_R4
+   * - R5
+     - fast_cold, vcc 0.9 V: the knee is only 0.12 to 0.17 V, so a knee-limited stage peaks at 1.62 to 1.66 V
+     - blocks vce_peak
+     - Per-collector swing window at P1dB, at least 0.45 V at slow_hot and at most 0.65 V at fast_cold
+     - power bench at fast_cold (row vce_peak) and the crossing fast, cold, 0.9 V, 3 dB past P1dB, outside CI. RUN_R5
+   * - R6
+     - fast_cold at P1dB drive, en falling or a 20 ns en glitch: a clamp that cuts the stage in 0.1 ns kicks the collectors 0.5 to 0.7 V above vcc
+     - breaks the 1.6 V rule unseen
+     - The hold clamps' gate inverters ramp over about 5 ns, and the power-down switches turn on later still
+     - transitions bench, row transition_vce (peak Vce of every npn13G2 at most 1.6 V, en falling at four RF phases and a 20 ns glitch). RUN_R6
+   * - R7
+     - slow_cold during hold: the follower feeds both ballast resistors into the hold clamps and, without a cascode, the reference reaches 1.62 V
+     - breaks the 1.6 V rule unseen
+     - Covered by the cascode of R4. The hold current is counted in the bias budget
+     - transitions and system benches through hold. RUN_R7
+   * - R8
+     - vlogic at 0 with vdd and vcc up: logic-driven switch gates sit at 0 V, so every clamp opens and the macro amplifies any drive
+     - system hazard
+     - Active-high run signals. Every switch gate is driven from vdd by an sg13_hv inverter, so the switches clamp whenever run is 0 or vlogic is absent
+     - powerdown bench with vlogic at 0, row powerdown_no_logic. The Icarus case (en high at start, unknown flip-flops) belongs to the sequencer's own bench, which is not built yet. RUN_R8
+   * - R9
+     - Any corner with a real vcc feed: a 1 nH bond wire with a 10 pF bypass detunes the shunt branch, and 5 pF resonates at 2.25 GHz
+     - degrades margin
+     - Benches feed vdd and vcc through the package model (1 nH, 0.2 ohm). The tap carries no fundamental, and the on-chip bypass is at least 30 pF, damped
+     - sparam (row stability_mu) and power benches with the package model. RUN_R9
+   * - R10
+     - 8 cores: the plan's CPU budget left out the drawn core's configuration and the planted faults
+     - degrades margin
+     - Circuit faults aim at the sparam or quiescent rows. The drawn core's configuration is in the budget
+     - The planted fault aims at the sparam bench. CI records its wall time. RUN_R10
+   * - S1
+     - Gain, P1dB, PAE and peak Vce are required extracted at every corner, but the plan ran only one row on the extracted core. A schematic at 6.2 dBm at slow_hot with 0.4 dB of layout loss would ship at 5.8 dBm while every row passes
+     - blocks p1db and three more rows
+     - Once the core is drawn, its layout key is set in the main configuration, so that the sparam and power benches simulate the extracted output stage and bias at all four corners. Their run time is budgeted for that
+     - Not built yet: the core is not drawn. The case stands in the pending list until it is

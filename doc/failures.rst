@@ -1,0 +1,74 @@
+.. ============================================================================
+..  failures.rst  Design failures met, with their causes and fixes
+.. ============================================================================
+
+Design failures
+===============
+
+Each failure below was met in simulation while the first whole circuit was
+built at the typical corner. The run that showed it is named where it is a
+bench of the project; the others were scratch runs of a single block.
+
+1 Bias and output stage
+-----------------------
+
+.. list-table:: Failures in rigel_bias and rigel_output_stage
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Bias loop phase margin 24.6 degrees at fast_cold (bias_loop bench)
+     - The driver's common-mode path (vb_tail, tails, loads, coupling caps, output bases, ballast, vb_out) added a loop-gain shelf near 2 that crossed 0 dB near 800 MHz
+     - Compensation on vb_tail raised from 73 fF to 1.35 pF, giving 78 degrees at fast_cold
+   * - The iref power-down switch could not sink iref, so the pin rose to 0.8 V and the follower drew 73 uA (85 C, top supplies)
+     - Switch width 1 um
+     - Width 10 um, leaving 0.1 nA
+   * - The reference collector sat at 0.29 V
+     - The 2 um cascode needed a Vgs of 1.2 V
+     - Cascode 20 um in four fingers, reference collector at 0.60 V
+   * - The vb_in mirror saturated its input device
+     - PMOS mirror of 4 um
+     - 8 um and 16 um mirror with a degenerated input device
+   * - 0.23 V drop on vb_out under hold current
+     - 590 ohm isolation resistor
+     - 75 ohm resistor
+   * - Output stage P1dB near 5.5 dBm
+     - A 6 kohm ballast lets the rising class-AB base current pull the DC base voltage down
+     - 4 kohm ballast, the floor that the hold-current budget allows
+   * - Hold-clamp gate ramp of about 17 ns
+     - Hold inverter 1 um by 1 um
+     - PMOS 2 um by 0.45 um with 30 kohm and 96 fF, about 5 ns
+
+2 Balun and inductor models
+---------------------------
+
+.. list-table:: Failures in rigel_balun and the inductor models
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - A 3.9 nH centre-tapped coil measured 1.67 nH differential (inductor bench)
+     - The second half was coupled in the wrong sense
+     - Second half reversed, now 3.92 nH differential and 13.0 ohm common mode
+   * - Fatal parse error in plain ngspice
+     - ``pi`` in a ``.param`` line is unknown outside compatibility mode
+     - Numeric 2 pi
+   * - Inductance at f0 came out low
+     - The shunt loss was solved with the inner inductance held fixed
+     - Closed-form inner inductance and shunt resistance, exact L and Q at f0
+   * - signoff found no rigel_inductor_ct in the balun's schematic
+     - The model came only through the simulation header
+     - The model file is listed among the schematic files of the balun and the input match
+   * - Syntax error when two cells carried the model into one run
+     - ``.param`` cards inside the model subcircuits
+     - Inline expressions, so a second copy is only ignored
+   * - Balun loss 1.05 dB with a 3.9 nH centre-tapped coil (balun bench)
+     - Loss of the Q = 10 coil at that value
+     - 5 nH coil, 0.89 dB
+   * - Collector imbalance up to 5.6 % at the capacitor corners (balun bench)
+     - All of the retuned lattice's asymmetry is capacitive, so it moves with the MIM corner
+     - Two-branch damped vcc bypass and a lattice tuned jointly at typical, slow and fast capacitors, worst case 2.64 %
