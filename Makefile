@@ -48,10 +48,10 @@ build/rtl/rigel_sequencer.vvp: rtl/rigel_sequencer.sv
 #  Typical-corner results
 # ------------------------------------------------------------------------------
 
+# signoff sim exits non-zero while a row is missed, after printing every figure
 results: netlists rtl probes
-	@for bench in $(BENCHES); do \
-	    signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
-	done
+	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0 --out build/results; \
+	    status=$$?; cat build/results/spec/table.md; exit $$status
 
 # ------------------------------------------------------------------------------
 #  Test command

@@ -6,16 +6,7 @@ driver  Input match and driver into the output stage
 * 100 ohm source to drvp-drvn. Taken from available power, with drvp-drvn
 * read across 100 ohm, the same gain would be 6 dB higher.
 
-* ------------------------------------------------------------------------------
-*  Supplies through the package
-* ------------------------------------------------------------------------------
-vvdd     vdd_board 0       {vdd}
-rpkg_vdd vdd_board vdd_pkg 0.2
-lpkg_vdd vdd_pkg   vdd     1n
-vvcc     vcc_board 0       {vcc}
-rpkg_vcc vcc_board vcc_pkg 0.2
-lpkg_vcc vcc_pkg   vcc     1n
-vvlogic  vlogic    0       {vlogic}
+.include $ROOT/benches/board.spice
 
 * ------------------------------------------------------------------------------
 *  Run signals held high through kit buffers
@@ -24,20 +15,11 @@ xrun_bias   run_bias   vlogic vlogic 0 sg13g2_buf_2
 xrun_output run_output vlogic vlogic 0 sg13g2_buf_2
 
 * ------------------------------------------------------------------------------
-*  Reference current with its pin load
-* ------------------------------------------------------------------------------
-iiref 0    iref 100u
-riref iref 0    1meg
-ciref iref 0    0.5p
-
-* ------------------------------------------------------------------------------
-*  Differential source, 50 ohm a side
+*  Differential source
 * ------------------------------------------------------------------------------
 .param amplitude = 1m
 vsrc_p src_p  0      dc 0 ac 0.5  sin(0 {amplitude}  2.45g)
 vsrc_n src_n  0      dc 0 ac -0.5 sin(0 {-amplitude} 2.45g)
-rsrc_p src_p  rfin_p 50
-rsrc_n src_n  rfin_n 50
 
 * ------------------------------------------------------------------------------
 *  Chain from the pins to the pad

@@ -9,8 +9,8 @@ transitions  Power-down, hold and release of rigel-drive at full drive
 .include $ROOT/benches/logic.spice
 .include $ROOT/build/probes/transitions.spice
 
-* Drive near the typical P1dB input level
-.param pin_dbm   = -6
+* Drive at the typical corner's P1dB input level
+.param pin_dbm   = -13
 .param amplitude = {sqrt(200*1e-3*pwr(10, pin_dbm/10))}
 
 * ------------------------------------------------------------------------------

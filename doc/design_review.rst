@@ -28,52 +28,52 @@ finding and what that run showed, all on the schematic.
      - slow_hot, vcc 0.8 V: a collector fed through its lattice inductor and an output-node choke in series drops 0.15 to 0.28 V at 9 mA, leaving too little swing for P1dB
      - blocks p1db, pae
      - Centre-tapped shunt inductor across the collectors with its tap on vcc, no output-node choke. The inductor models carry a metal DC resistance apart from the loss that sets Q = 10
-     - power bench, row collector_drop (DC drop at P1dB at most 30 mV); inductor bench, row inductor_q and rdc_ct_ohm. RUN_R1
+     - power bench, row collector_drop (DC drop at P1dB at most 30 mV); inductor bench, row inductor_q and rdc_ct_ohm. Ran at all four corners: DC drop 7.2 mV at tt and 9.0 mV at most, Q of the centre-tapped model 9.95 with 0.49 ohm a half
    * - R2
      - Any corner: an ideal lattice leaves the collector common mode near 500 ohm, so the worse collector swings 12 to 45 % more than the other and P1dB loses 1 to 3 dB
      - blocks p1db
      - The centre-tapped coil gives a low common-mode impedance at f0, and the lattice is retuned around it for equal swings
-     - balun bench, row balun_balance (imbalance at most 5 %); power bench, row collector_balance at P1dB. RUN_R2
+     - balun bench, row balun_balance (imbalance at most 5 %); power bench, row collector_balance at P1dB. Ran at all four corners: the balun alone stays within 2.64 % (0.11 % at tt) with 17.1 ohm common mode at f0. At P1dB the imbalance is 4.79 % at tt but 5.63 % at fast_cold, a listed miss
    * - R3
      - Every corner: an undegenerated driver pair compresses 13 to 18 dB before the system P1dB drive
      - blocks p1db, pae
      - Driver on split tails with rppd degeneration between the emitters
-     - power bench, row driver_linearity (the driver's own gain drop at the P1dB drive at most 0.5 dB); driver bench at slow_hot and slow_cold. RUN_R3
+     - power bench, row driver_linearity (the driver's own gain drop at the P1dB drive at most 0.5 dB); driver bench at slow_hot and slow_cold. Ran at all four corners: the driver's gain into the output stage falls 1.74 dB at the tt P1dB drive, so the driver compresses first. A listed miss, with two attempts recorded
    * - R4
      - Cold corners: the mirror's reference device sees 2 Vbe, 1.62 to 1.73 V, from collector to emitter
      - blocks vce_peak
      - sg13_hv NMOS cascode between the iref pin and the reference collector, gate on vdd
-     - power and transitions benches judge every npn13G2, bias devices included. RUN_R4
+     - power and transitions benches judge every npn13G2, bias devices included. Ran at all four corners: the reference device peaks at 1.03 V at fast_cold in the transitions run. The row misses at fast_cold through the output pair, not the bias devices
    * - R5
      - fast_cold, vcc 0.9 V: the knee is only 0.12 to 0.17 V, so a knee-limited stage peaks at 1.62 to 1.66 V
      - blocks vce_peak
      - Per-collector swing window at P1dB, at least 0.45 V at slow_hot and at most 0.65 V at fast_cold
-     - power bench at fast_cold (row vce_peak) and the crossing fast, cold, 0.9 V, 3 dB past P1dB, outside CI. RUN_R5
+     - power bench at fast_cold (row vce_peak) and the crossing fast, cold, 0.9 V, 3 dB past P1dB, outside CI. Ran at fast_cold in CI: 1.781 V at P1dB, a listed miss. The crossing outside CI has not been run
    * - R6
      - fast_cold at P1dB drive, en falling or a 20 ns en glitch: a clamp that cuts the stage in 0.1 ns kicks the collectors 0.5 to 0.7 V above vcc
      - breaks the 1.6 V rule unseen
      - The hold clamps' gate inverters ramp over about 5 ns, and the power-down switches turn on later still
-     - transitions bench, row transition_vce (peak Vce of every npn13G2 at most 1.6 V, en falling at four RF phases and a 20 ns glitch). RUN_R6
+     - transitions bench, row transition_vce (peak Vce of every npn13G2 at most 1.6 V, en falling at four RF phases and a 20 ns glitch). Ran at all four corners: 1.504 V at tt, where each en fall adds under 2 mV over the steady swing. 1.823 V at fast_cold, a listed miss
    * - R7
      - slow_cold during hold: the follower feeds both ballast resistors into the hold clamps and, without a cascode, the reference reaches 1.62 V
      - breaks the 1.6 V rule unseen
      - Covered by the cascode of R4. The hold current is counted in the bias budget
-     - transitions and system benches through hold. RUN_R7
+     - transitions and system benches through hold. Ran at all four corners through hold and release: the bias devices peak at 1.50 V at tt. At fast_cold the follower sits at the full 1.6 V of vdd in power-down, a listed case
    * - R8
      - vlogic at 0 with vdd and vcc up: logic-driven switch gates sit at 0 V, so every clamp opens and the macro amplifies any drive
      - system hazard
      - Active-high run signals. Every switch gate is driven from vdd by an sg13_hv inverter, so the switches clamp whenever run is 0 or vlogic is absent
-     - powerdown bench with vlogic at 0, row powerdown_no_logic. The Icarus case (en high at start, unknown flip-flops) belongs to the sequencer's own bench, which is not built yet. RUN_R8
+     - powerdown bench with vlogic at 0, row powerdown_no_logic. The Icarus case (en high at start, unknown flip-flops) belongs to the sequencer's own bench, which is not built yet. Ran at all four corners at 85 C and the top RF supplies: 0.6 nA at tt with vlogic at 0, 1.5 nA at most
    * - R9
      - Any corner with a real vcc feed: a 1 nH bond wire with a 10 pF bypass detunes the shunt branch, and 5 pF resonates at 2.25 GHz
      - degrades margin
      - Benches feed vdd and vcc through the package model (1 nH, 0.2 ohm). The tap carries no fundamental, and the on-chip bypass is at least 30 pF, damped
-     - sparam (row stability_mu) and power benches with the package model. RUN_R9
+     - sparam (row stability_mu) and power benches with the package model. Ran at all four corners: mu is at least 1.02, its lowest point at 0.1 GHz
    * - R10
      - 8 cores: the plan's CPU budget left out the drawn core's configuration and the planted faults
      - degrades margin
      - Circuit faults aim at the sparam or quiescent rows. The drawn core's configuration is in the budget
-     - The planted fault aims at the sparam bench. CI records its wall time. RUN_R10
+     - The planted fault aims at the sparam bench. CI records its wall time. The fault is caught by the gain row at every corner. CI's wall time is recorded in its log
    * - S1
      - Gain, P1dB, PAE and peak Vce are required extracted at every corner, but the plan ran only one row on the extracted core. A schematic at 6.2 dBm at slow_hot with 0.4 dB of layout loss would ship at 5.8 dBm while every row passes
      - blocks p1db and three more rows

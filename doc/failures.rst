@@ -41,7 +41,37 @@ bench of the project; the others were scratch runs of a single block.
      - Hold inverter 1 um by 1 um
      - PMOS 2 um by 0.45 um with 30 kohm and 96 fF, about 5 ns
 
-2 Balun and inductor models
+   * - Whole-chain P1dB 3.5 dBm at tt and -2 dBm at slow_hot (power bench)
+     - The rectified class-AB base current dropped across the 4 kohm ballast, so the DC base voltage fell from the lowest drive on, and the quiescent current followed beta over the corners
+     - vb_out became a 0.49 mA current into a diode-connected npn13G2 in the output stage, with 700 ohm feeds to the bases and a matched resistor in the diode's base, so the quiescent tracks beta. P1dB 8.5 dBm at tt and 6.1 dBm at slow_hot
+   * - A follower per side could not bias the output bases
+     - Its base sits two Vbe up, above vdd at every corner, and a feed from iref cannot carry its base current and the hold current
+     - Current-fed diode mirror, whose PMOS source also bounds the hold current
+   * - Bias loop phase margin 37 degrees once the ballast network left the loop (bias_loop bench)
+     - Less load capacitance on the loop's second pole
+     - Dominant-pole capacitor on iref raised from 1.9 pF to 5.8 pF, 57 degrees at tt
+   * - Slow_hot P1dB 4.7 dBm with a quiescent of 8 mA
+     - The class-AB gain expansion carries P1dB at slow_hot, and a higher quiescent removes it
+     - Quiescent lowered to about 4.5 mA from vcc
+
+2 Input match and driver
+------------------------
+
+.. list-table:: Failures in rigel_input_match and rigel_driver
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The input match netlisted with its ports in the wrong order
+     - xschem takes the port order from the symbol's pins, left side first
+     - Symbol pins written in the port order
+   * - The driver could not swing the output stage's input (driver bench)
+     - 0.8 mA tails and 300 ohm loads against about 318 fF a side
+     - 1.4 mA tails and 250 ohm loads, 2.73 mA of the 3 mA budget
+
+3 Balun and inductor models
 ---------------------------
 
 .. list-table:: Failures in rigel_balun and the inductor models
@@ -72,3 +102,20 @@ bench of the project; the others were scratch runs of a single block.
    * - Collector imbalance up to 5.6 % at the capacitor corners (balun bench)
      - All of the retuned lattice's asymmetry is capacitive, so it moves with the MIM corner
      - Two-branch damped vcc bypass and a lattice tuned jointly at typical, slow and fast capacitors, worst case 2.64 %
+
+4 Sequencer and benches
+-----------------------
+
+.. list-table:: Failures in the sequencer wrapper and the benches
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The RTL saw two rising clock edges per period in the whole-circuit transient
+     - An input bridge with separate low and high thresholds passes each edge through the unknown state, and 0 to X and X to 1 are both posedges
+     - One threshold at vlogic/2, so each edge goes straight from 0 to 1
+   * - The transitions bench ran for more than ten minutes at tt
+     - A print step of 10 ps also set the largest time step over 4.4 us, most of it without drive
+     - 0.1 ns print step. The time step follows the truncation error, and the stress figures did not move

@@ -1,0 +1,122 @@
+# rigel-drive
+
+rigel-drive is a 2.45 GHz differential power-amplifier driver hard macro on IHP SG13G2 for a Bluetooth-class transmitter. It amplifies the transmitter's differential drive in two npn13G2 stages and combines the output pair into a single-ended 50 Ω pad through an on-chip lumped LC lattice balun, whose centre-tapped shunt inductor also feeds both collectors from the 0.85 V buck rail. A small SystemVerilog sequencer wakes the macro from power-down within 1 µs, so the transmitter can sleep between 625 µs slots.
+
+The design is at its first whole-circuit step. Every analog block exists as first-cut transistors, and the sequencer RTL runs inside the whole-circuit transient. Corners, mismatch and the drawn core come next, so only the typical corner has been worked on.
+
+## 1 Block diagram
+
+The signal path and the control path are shown below.
+
+```
+            +-------------+   +--------+   +--------------+   +-------+
+ rfin_p ----|             |---|        |---|              |---|       |
+            | input match |   | driver |   | output stage |   | balun |---- rfout (50 ohm pad)
+ rfin_n ----|             |---|        |---|              |---|       |
+            +-------------+   +--------+   +--------------+   +-------+
+                   ^ vb_in        ^ vb_tail    ^ vb_out  ^ run_output ^ vcc
+                   |              |            |         |
+ iref -------------+------ bias --+------------+         |
+                            ^ run_bias                   |
+ en, clk ---- sequencer ----+----------------------------+---- ready
+```
+
+## 2 Results
+
+The figures below come from the sign-off run `signoff run signoff/rigel_drive.toml` of 2026-12-21, which CI repeats. Each is simulated on the schematic, since nothing is drawn yet. The typical corner is tt with vdd 1.5 V, vcc 0.85 V, vlogic 1.2 V and 27 C, and the worst column gives the worst of the four corners of that run (powerdown at 85 C and the top supplies). Rows that are not met stand in `signoff/pending`.
+
+| Figure | Bench | Typical | Worst corner | Limit | Source | Status |
+|---|---|---|---|---|---|---|
+| small-signal gain at 2.45 GHz | sparam | 22.48 dB | 19.91 dB, slow_hot | ≥ 12 dB | schematic | met |
+| S11 at 2.45 GHz | sparam | −22.49 dB | −12.68 dB, slow_hot | ≤ −10 dB (stretch) | schematic | met |
+| stability factor µ, 0.1 to 20 GHz | sparam | 1.023 | 1.020, fast_cold | ≥ 1 (own) | schematic | met |
+| gain over 10 mismatch samples | sparam | 20.54 dB lowest | | ≥ 12 dB | schematic | met |
+| output P1dB at the pad | power | 8.49 dBm | 6.10 dBm, slow_hot | ≥ 6 dBm | schematic | met |
+| PAE at P1dB | power | 29.4 % | 22.0 %, slow_hot | ≥ 12 % | schematic | met |
+| peak Vce of every npn13G2 at P1dB | power | 1.485 V | 1.781 V, fast_cold | ≤ 1.6 V | schematic | missed at fast_cold |
+| HD3 at P1dB | power | −17.8 dBc | −15.4 dBc, fast_cold | ≤ −30 dBc (stretch) | schematic | missed |
+| driver's own gain drop at the P1dB drive | power | 1.75 dB | 1.99 dB, fast_cold | ≤ 0.5 dB (own) | schematic | missed |
+| DC drop from vcc to each collector at P1dB | power | 7.2 mV | 9.0 mV, fast_cold | ≤ 30 mV (own) | schematic | met |
+| collector swing imbalance at P1dB | power | 4.79 % | 5.63 %, fast_cold | ≤ 5 % (own) | schematic | missed at fast_cold |
+| collector swing at P1dB, colp and coln | power | 0.547 V and 0.574 V peak | | | schematic | |
+| balun swing imbalance, balun alone | balun | 0.11 % | 2.64 %, slow_hot | ≤ 5 % (own) | schematic | met |
+| balun loss, differential load, common mode at f0 | balun | 0.89 dB, 71.1 Ω, 17.1 Ω | | | schematic | |
+| centre-tapped inductor Q at 2.45 GHz | inductor | 9.95, 0.49 Ω a half | | 9.5 to 10.5 (own) | schematic | met |
+| driver's own 1 dB point at its bases | driver | 286 mV | 237 mV, fast_cold | ≥ 340 mV (own stretch) | schematic | missed |
+| bias loop phase margin | bias_loop | 57.4° at 58 MHz | 52.6°, fast_cold | ≥ 45° | schematic | met |
+| whole-circuit gain after wake-up, −20 dBm | system | 23.48 dB | 20.09 dB, slow_hot | ≥ 12 dB | schematic | met |
+| wake-up, en rising to within 1 dB of final | system | 0.575 µs | 0.578 µs, slow_cold | ≤ 1 µs | schematic | met |
+| peak Vce through power-down, hold and release | transitions | 1.504 V | 1.823 V, fast_cold | ≤ 1.6 V (own) | schematic | missed at fast_cold |
+| power-down current, both RF rails | powerdown | 0.58 nA | 1.5 nA, fast_cold | ≤ 2 µA | schematic | met |
+| power-down current with vlogic at 0 | powerdown | 0.58 nA | 1.5 nA, fast_cold | ≤ 2 µA (own) | schematic | met |
+| quiescent power, both RF rails | quiescent | 8.79 mW | 10.25 mW, worst of 10 mismatch samples | ≤ 20 mW | schematic | met |
+
+## 3 Ports
+
+The macro's ports are listed below. The logic supply is taken as 1.2 V ±10 %, the kit's cell corners, and must be up with en low before en rises.
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| rfin_p, rfin_n | input | RF, AC-coupled inside | differential drive from a 100 Ω source |
+| rfout | output | RF, DC-blocked inside | single-ended output into the 50 Ω pad |
+| en | input | 1.2 V CMOS, asynchronous | 1 wakes the macro, 0 powers it down |
+| clk | input | 1.2 V CMOS | 16 MHz sequencer clock |
+| iref | input | analog, 1.1 to 1.75 V | 100 µA sourced into the pin, compliance 2.0 V |
+| ready | output | 1.2 V CMOS | 1 once the output stage is released |
+| vdd | supply | 1.4 to 1.6 V | driver and bias rail |
+| vcc | supply | 0.8 to 0.9 V | collector rail |
+| vlogic | supply | 1.08 to 1.32 V | sequencer |
+| gnd | ground | 0 V | common ground and substrate |
+
+## 4 Blocks
+
+Each analog block is an xschem leaf schematic in `cells/`, with the reason for each size written beside the device. The levels above them are hand-written SPICE in `spice/`, and the sequencer is synthesisable SystemVerilog in `rtl/`.
+
+| Block | Source | Contents |
+|---|---|---|
+| bias | cells/rigel_bias.sch | npn13G2 mirror fed from iref through an sg13_hv NMOS cascode, emitter-follower buffer, vb_in and vb_tail for the driver, a 0.49 mA current on vb_out for the output stage, damped on-chip vdd bypass, sg13_hv power-down switches with their gate inverters on vdd |
+| input match | cells/rigel_input_match.sch | series cap_cmim, shunt inductor, rppd base feeds from vb_in |
+| driver | cells/rigel_driver.sch | npn13G2 pair on split tails with rppd degeneration between the emitters, rppd loads |
+| output stage | cells/rigel_output_stage.sch | class-AB npn13G2 common-emitter pair, coupling cap_cmim, a diode-connected npn13G2 fed from vb_out that mirrors into the bases through 700 Ω rppd feeds, hold clamps at the bases with slowed gate inverters |
+| balun | cells/rigel_balun.sch | lattice whose shunt inductor is centre-tapped across the collectors with its tap on vcc, DC block, damped vcc bypass |
+| inductors | spice/rigel_inductor.spice | lumped models with Q = 10 at 2.45 GHz and a separate metal DC resistance, plain and centre-tapped |
+| sequencer | rtl/rigel_sequencer.sv, spice/rigel_sequencer_cosim.spice | enable synchroniser and release counter, run in ngspice's d_cosim with the kit's buffer cells on vlogic |
+| top | spice/rigel_drive.spice | rigel_core (the analog chain) and rigel_drive (the macro) |
+
+The sequencer synchronises a rising en in two flip-flops, raises run_bias on the third clock edge, and raises run_output and ready six clock cycles later. A falling en clears every output at once, since en is the asynchronous reset. The hold clamps' gate inverters ramp over about 5 ns, and the power-down switches' inverters are slower still, so the output stage turns off before the driver and bias collapse.
+
+The drawn core will be the output stage with its bias (rigel_output_stage and rigel_bias), laid out by a Magic Tcl script with common-centroid halves; the inductors stay outside it as models. Once it is drawn, its layout key is set in `signoff/rigel_drive.toml` itself, so that the sparam and power benches simulate the extracted core at every corner and the gain, P1dB, PAE and peak Vce rows are judged on the extraction, not on the schematic.
+
+## 5 Building and testing
+
+The project needs these tools on the machine: `signoff`, the sign-off command, which judges every figure against the specification's limits; xschem; ngspice with its d_cosim model and the Icarus library ivlng; Icarus Verilog; and Python 3 with NumPy and pytest. The kit is ihp-sg13g2 under `$PDK_ROOT`. Only a last line SIGNOFF PASS from `signoff run` is a sign-off; SIGNOFF OPEN means that everything that failed is on the pending list.
+
+| Command | What it does |
+|---|---|
+| `make` | netlists the cells, builds the RTL and the probe lists, runs every bench at the typical corner and prints the table of rows; it exits non-zero while a row is missed |
+| `make check` | the test command: pytest on the measurement code, then `signoff run signoff/rigel_drive.toml`, then prints `signoff/pending` |
+| `.ci/run` | installs what CI uses and runs `make check` |
+| `signoff sim signoff/rigel_drive.toml BENCH --corner tt --samples 0` | one bench at one corner, while designing |
+
+xschem finds the project's symbols through `XSCHEM_USER_LIBRARY_PATH`, which the Makefile sets to `cells/`. To open a schematic by hand, run `XSCHEM_USER_LIBRARY_PATH=$PWD/cells xschem --rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc cells/rigel_driver.sch`.
+
+## 6 Benches
+
+Every bench is a plain ngspice deck in `benches/`. vdd and vcc reach the macro through a package model of 1 nH and 0.2 Ω from the board, the RF drive comes from a 100 Ω differential source, and en and clk have real edges through 50 Ω. Input power is the available power of the source, and gain is transducer gain into the 50 Ω pad. The Python package `rigel/` reads the raw files that the decks write and prints their figures.
+
+| Bench | Measures |
+|---|---|
+| sparam | S21 and S11 at 2.45 GHz, stability factor µ from 0.1 to 20 GHz |
+| power | swept tone: P1dB, PAE at P1dB, peak Vce of every npn13G2, HD3, each collector's DC level, trough, peak and fundamental, the driver's own compression |
+| balun | balun alone: loss, differential and common-mode impedance at f0 and 2f0, swing balance, DC drop |
+| inductor | Q, inductance and DC resistance of both inductor models |
+| driver | input match and driver loaded by the output stage: gain, the driver's own 1 dB point, headroom |
+| bias_loop | loop gain of the bias follower loop by Tian's method |
+| system | whole circuit with the sequencer, −20 dBm tone, en rising: gain and wake-up |
+| transitions | drive near P1dB, en falling at four RF phases and a 20 ns glitch: peak Vce of every npn13G2 |
+| powerdown | rail current with en low and the clock running, also with vlogic at 0 |
+| quiescent | rail power 1.5 µs after en rises, no drive |
+
+## 7 Open items
+
+Every row that is not met, and every part of the specification that is not built yet, stands in `signoff/pending` with its reason and best figure. CI prints that list after the sign-off run. The design review and its runs are in `doc/design_review.rst`, and each design failure met so far is in `doc/failures.rst`.
