@@ -38,7 +38,7 @@ finding and what that run showed, all on the schematic.
      - Every corner: an undegenerated driver pair compresses 13 to 18 dB before the system P1dB drive
      - blocks p1db, pae
      - Driver on split tails with rppd degeneration between the emitters
-     - power bench, row driver_linearity (the driver's own gain drop at the P1dB drive at most 0.5 dB); driver bench at slow_hot and slow_cold. Ran at all four corners: the driver's gain into the output stage falls 1.74 dB at the tt P1dB drive, so the driver compresses first. A listed miss, with two attempts recorded
+     - power bench, row driver_linearity (the driver's own gain drop at the P1dB drive at most 0.5 dB); driver bench at slow_hot and slow_cold. Ran at all four corners: the driver's gain into the output stage falls 1.73 dB at the tt P1dB drive, so the driver compresses first. A listed miss, with two attempts recorded
    * - R4
      - Cold corners: the mirror's reference device sees 2 Vbe, 1.62 to 1.73 V, from collector to emitter
      - blocks vce_peak

@@ -15,6 +15,7 @@ F0 = 2.45e9
 SOURCE_OHMS = 50.0
 LOAD_OHMS = 50.0
 INPUT_OHMS = 2 * SOURCE_OHMS
+SMALL_SIGNAL_LEVELS = 2
 
 
 def say(name, value, unit_digits=4):
@@ -33,7 +34,7 @@ def _pairs(folder):
     return pairs
 
 
-def _source_level(vectors, time=None, cycles=8):
+def _source_level(vectors, cycles=8):
     """Available power of the 100 ohm differential source, from its open-circuit voltages."""
     drive = vectors["v(src_p)"] - vectors["v(src_n)"]
     peak = abs(measure.harmonic(vectors["time"], drive, F0, cycles=cycles))
@@ -99,7 +100,7 @@ def power_levels(folder, cycles=8):
                    + measure.harmonic(time, vectors["v(vcc_board)"] * vectors["i(vvcc)"], F0, 0, cycles))
         drive = measure.harmonic(time, vectors["v(src_p)"] - vectors["v(src_n)"], F0, 1, cycles)
         driver = measure.harmonic(time, vectors["v(xdut.drvp)"] - vectors["v(xdut.drvn)"], F0, 1, cycles)
-        row = {"input_dbm": _source_level(vectors, cycles=cycles),
+        row = {"input_dbm": measure.available_dbm(abs(drive), INPUT_OHMS),
                "driver_gain_db": measure.db(driver / drive),
                "vcc_pin_v": measure.harmonic(time, vectors["v(vcc)"], F0, 0, cycles),
                "output_dbm": measure.dbm(fundamental, LOAD_OHMS),
@@ -123,14 +124,17 @@ def power_levels(folder, cycles=8):
 def power(folder):
     rows = power_levels(folder)
     levels = [row["input_dbm"] for row in rows]
-    level_in, level_out = measure.compression_point(levels, [row["output_dbm"] for row in rows])
+    level_in, level_out = measure.compression_point(levels, [row["output_dbm"] for row in rows], SMALL_SIGNAL_LEVELS)
 
     def there(key):
         return measure.at_level(levels, [row[key] for row in rows], level_in)
 
-    say("gain_ss_db", rows[0]["output_dbm"] - rows[0]["input_dbm"])
+    def small_signal(key):
+        return float(np.mean([row[key] for row in rows[:SMALL_SIGNAL_LEVELS]]))
+
+    say("gain_ss_db", small_signal("output_dbm") - small_signal("input_dbm"))
     # The driver's own compression at the P1dB drive shows which stage sets P1dB
-    say("driver_drop_db", rows[0]["driver_gain_db"] - there("driver_gain_db"))
+    say("driver_drop_db", small_signal("driver_gain_db") - there("driver_gain_db"))
     say("p1db_dbm", level_out)
     say("pin_1db_dbm", level_in)
     say("pae_pct", measure.efficiency_pct(level_out, level_in, there("supply_w")))

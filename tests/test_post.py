@@ -1,0 +1,92 @@
+# ==============================================================================
+#  test_post.py  Bench figures from synthetic raw files
+# ==============================================================================
+
+import math
+
+import numpy as np
+import pytest
+
+from rigel import measure, post
+
+F0 = post.F0
+
+
+def write_raw(path, vectors):
+    """An ASCII ngspice raw file of one real transient plot."""
+    names = list(vectors)
+    points = len(vectors[names[0]])
+    lines = ["Title: synthetic", "Plotname: Transient Analysis", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point in range(points):
+        lines.append(f" {point}\t{vectors[names[0]][point]:.15e}")
+        lines += [f"\t{vectors[name][point]:.15e}" for name in names[1:]]
+    path.write_text("\n".join(lines) + "\n")
+
+
+# ------------------------------------------------------------------------------
+#  sparam
+# ------------------------------------------------------------------------------
+
+def port_vectors(matrix, incident):
+    """Node voltages of the sparam bench for one excitation of a known two-port."""
+    reflected = matrix @ incident
+    volts1 = math.sqrt(post.INPUT_OHMS) * (incident[0] + reflected[0])
+    amps1 = (incident[0] - reflected[0]) / math.sqrt(post.INPUT_OHMS)
+    volts2 = math.sqrt(post.LOAD_OHMS) * (incident[1] + reflected[1])
+    amps2 = (incident[1] - reflected[1]) / math.sqrt(post.LOAD_OHMS)
+    plus, minus = volts1 / 2, -volts1 / 2
+    return {"v(rfin_p)": np.array([plus]), "v(rfin_n)": np.array([minus]),
+            "v(src_p)": np.array([plus + post.SOURCE_OHMS * amps1]),
+            "v(src_n)": np.array([minus - post.SOURCE_OHMS * amps1]),
+            "v(rfout)": np.array([volts2]), "v(src_out)": np.array([volts2 + post.LOAD_OHMS * amps2])}
+
+
+def test_port_waves_recover_a_known_two_port():
+    known = np.array([[0.1 - 0.2j, 0.02 + 0.01j], [4.0 + 3.0j, -0.4]])
+    forward = post.port_waves(port_vectors(known, np.array([1.0, 0.0])))
+    reverse = post.port_waves(port_vectors(known, np.array([0.0, 1.0])))
+    found = measure.scattering(forward, reverse)[0]
+    assert found == pytest.approx(known)
+    assert measure.db(found[1, 0]) == pytest.approx(20 * math.log10(5.0))
+
+
+# ------------------------------------------------------------------------------
+#  system
+# ------------------------------------------------------------------------------
+
+def system_record(enable, settle, source_peak=0.05, output_peak=0.5, cycles=1200, points=32):
+    time = np.arange(cycles * points + 1) / (points * F0)
+    tone = np.sin(2 * np.pi * F0 * time)
+    envelope = np.clip((time - enable) / settle, 0, 1)
+    return {"time": time,
+            "v(src_p)": source_peak * tone, "v(src_n)": -source_peak * tone,
+            "v(rfout)": output_peak * envelope * tone,
+            "v(en)": np.where(time > enable, 1.2, 0.0),
+            "v(vlogic)": np.full(time.size, 1.2)}
+
+
+def test_system_known_wake_and_gain(tmp_path, capsys):
+    write_raw(tmp_path / "system.raw", system_record(enable=60e-9, settle=200e-9))
+    post.system(tmp_path)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
+    # Within 1 dB once the envelope passes 0.891 of final
+    assert float(printed["wake_us"]) == pytest.approx(0.891 * 0.2, abs=0.002)
+    # 0.5 V into 50 ohm against (2 x 0.05 V)**2 / 800 available
+    gain = 10 * math.log10((0.5 ** 2 / 100) / (0.1 ** 2 / 800))
+    assert float(printed["gain_db"]) == pytest.approx(gain, abs=0.01)
+
+
+def test_system_fails_on_missing_or_garbled_records(tmp_path):
+    with pytest.raises(SystemExit):
+        post.main(["system", str(tmp_path)])
+    record = system_record(enable=60e-9, settle=200e-9)
+    del record["v(en)"]
+    write_raw(tmp_path / "system.raw", record)
+    with pytest.raises(SystemExit):
+        post.main(["system", str(tmp_path)])
+    (tmp_path / "system.raw").write_text("Title: cut\nNo. Variables: 2\n")
+    with pytest.raises(SystemExit):
+        post.main(["system", str(tmp_path)])

@@ -35,7 +35,7 @@ The figures below come from the sign-off run `signoff run signoff/rigel_drive.to
 | PAE at P1dB | power | 29.4 % | 22.0 %, slow_hot | ≥ 12 % | schematic | met |
 | peak Vce of every npn13G2 at P1dB | power | 1.485 V | 1.781 V, fast_cold | ≤ 1.6 V | schematic | missed at fast_cold |
 | HD3 at P1dB | power | −17.8 dBc | −15.4 dBc, fast_cold | ≤ −30 dBc (stretch) | schematic | missed |
-| driver's own gain drop at the P1dB drive | power | 1.75 dB | 1.99 dB, fast_cold | ≤ 0.5 dB (own) | schematic | missed |
+| driver's own gain drop at the P1dB drive | power | 1.73 dB | 1.96 dB, fast_cold | ≤ 0.5 dB (own) | schematic | missed |
 | DC drop from vcc to each collector at P1dB | power | 7.2 mV | 9.0 mV, fast_cold | ≤ 30 mV (own) | schematic | met |
 | collector swing imbalance at P1dB | power | 4.79 % | 5.63 %, fast_cold | ≤ 5 % (own) | schematic | missed at fast_cold |
 | collector swing at P1dB, colp and coln | power | 0.547 V and 0.574 V peak | | | schematic | |
