@@ -7,7 +7,8 @@ Design failures
 
 Each failure below was met in simulation while the first whole circuit was
 built at the typical corner. The run that showed it is named where it is a
-bench of the project; the others were scratch runs of a single block.
+bench of the project; the others were scratch runs of a single block. Every
+figure here comes from the schematic.
 
 1 Bias and output stage
 -----------------------
