@@ -45,9 +45,9 @@ vidd_driver vdd vdd_driver 0
 * ------------------------------------------------------------------------------
 *  Small signal, swept tone
 * ------------------------------------------------------------------------------
-* Each level runs 35 cycles and keeps the last 5, on whole cycles, for the
-* fundamental. The largest level sits about 2 dB past the driver's own 1 dB
-* point at tt, where the headroom of the pair and the tails is read.
+* Each level runs 35 cycles and keeps the last 5. The largest level sits about
+* 2 dB past the driver's own 1 dB point at tt, where the headroom of the pair
+* and the tails is read.
 .control
 save rfin_p rfin_n drvp drvn vidd_driver#branch
 
@@ -61,68 +61,14 @@ let s11_db         = db(2*vin - 1)
 let driver_gain_db = db(v(drvp) - v(drvn))
 print s11_db driver_gain_db
 
-* Sweep results live in the constant plot, so every run can fill them
-setplot const
-compose levels values 0.005 0.03 0.05 0.065 0.075 0.085 0.095 0.11 0.125
-let count = length(levels)
-let base  = levels*0
-let gain  = levels*0
-let index = 0
-
 save inp inn drvp drvn xdriver.emit_p xdriver.emit_n
-while index < count
-  let level = levels[index]
-  alterparam amplitude = $&level
+foreach level 0.005 0.03 0.05 0.065 0.075 0.085 0.095 0.11 0.125
+  alterparam amplitude = $level
   reset
-  tran 2p 14.2857n 12.2449n
-  linearize inp inn drvp drvn xdriver.emit_p xdriver.emit_n
-  let omega = 2*pi*2.45e9
-  let vb    = v(inp) - v(inn)
-  let vd    = v(drvp) - v(drvn)
-  let fb    = 2*sqrt(mean(vb*cos(omega*time))^2 + mean(vb*sin(omega*time))^2)
-  let fd    = 2*sqrt(mean(vd*cos(omega*time))^2 + mean(vd*sin(omega*time))^2)
-  let base[index] = fb
-  let gain[index] = db(fd/fb)
-  if index = count - 1
-    let pair_p = vecmin(v(drvn) - v(xdriver.emit_p))
-    let pair_n = vecmin(v(drvp) - v(xdriver.emit_n))
-    let tail_p = vecmin(v(xdriver.emit_p))
-    let tail_n = vecmin(v(xdriver.emit_n))
-    let pair   = pair_p*(pair_p lt pair_n) + pair_n*(pair_p ge pair_n)
-    let tail   = tail_p*(tail_p lt tail_n) + tail_n*(tail_p ge tail_n)
-    let vce_min_driver_v = pair*(pair lt tail) + tail*(pair ge tail)
-    let vce_min_pair_v   = pair
-    let vce_min_tail_v   = tail
-    let peak_p = vecmax(v(drvn) - v(xdriver.emit_p))
-    let peak_n = vecmax(v(drvp) - v(xdriver.emit_n))
-    let vce_max_pair_v = peak_p*(peak_p gt peak_n) + peak_n*(peak_p le peak_n)
-  end
-  let index = index + 1
+  tran 2p 14.2857n 12.2n
+  write driver_{$level}.raw
+  destroy all
 end
-
-* 1 dB point, interpolated on the base amplitude
-let drop  = gain[0] - gain
-let found = 0
-let index = 1
-while index < count
-  if found = 0
-    if drop[index] ge 1
-      let low   = index - 1
-      let share = (1 - drop[low])/(drop[index] - drop[low])
-      let driver_in_p1db_mv = 1000*(base[low] + share*(base[index] - base[low]))
-      let found = 1
-    end
-  end
-  let index = index + 1
-end
-
-print base gain
-if found = 1
-  print driver_in_p1db_mv
-else
-  echo "driver gain did not fall 1 dB over the sweep"
-end
-print vce_min_driver_v vce_min_pair_v vce_min_tail_v vce_max_pair_v
 .endc
 
 .end

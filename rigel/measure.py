@@ -151,17 +151,18 @@ def crossing(time, value, level, rising=True, after=None):
 #  Device stress
 # ------------------------------------------------------------------------------
 
-def peak_difference(vectors, pairs):
-    """Largest v(high) - v(low) over every named pair: (volts, pair name). Ground is named '0'."""
+def peak_difference(vectors, pairs, lowest=False):
+    """Largest v(high) - v(low) over every named pair, or the least one: (volts, pair name). Ground is named '0'."""
     if not pairs:
         raise MeasureError("no device to judge")
+    sign = -1 if lowest else 1
     worst, name = -math.inf, None
     for device, high, low in pairs:
-        difference = _node(vectors, high) - _node(vectors, low)
+        difference = sign * (_node(vectors, high) - _node(vectors, low))
         peak = float(np.max(difference))
         if peak > worst:
             worst, name = peak, device
-    return worst, name
+    return sign * worst, name
 
 
 def _node(vectors, node):

@@ -150,6 +150,39 @@ def power(folder):
 
 
 # ------------------------------------------------------------------------------
+#  driver
+# ------------------------------------------------------------------------------
+
+def driver(folder, cycles=5):
+    """The driver's own 1 dB point at its bases, and the headroom of its devices at the largest drive."""
+    files = sorted(Path(folder).glob("driver_*.raw"))
+    if len(files) < 3:
+        raise measure.MeasureError(f"{len(files)} drive levels in {folder}, three at least are needed")
+    pairs = [pair for pair in _pairs(folder) if pair[0].startswith("xdriver.")]
+    levels = []
+    for path in files:
+        vectors = raw.read(path)
+        time = vectors["time"]
+        base = abs(measure.harmonic(time, vectors["v(inp)"] - vectors["v(inn)"], F0, 1, cycles))
+        collector = abs(measure.harmonic(time, vectors["v(drvp)"] - vectors["v(drvn)"], F0, 1, cycles))
+        levels.append((20 * math.log10(base), 20 * math.log10(collector), vectors))
+    levels.sort(key=lambda level: level[0])
+    level_in, _ = measure.compression_point([level[0] for level in levels], [level[1] for level in levels], 1)
+
+    largest = levels[-1][2]
+    tails = [pair for pair in pairs if pair[2] == "0"]
+    pair_devices = [pair for pair in pairs if pair[2] != "0"]
+    least_pair = measure.peak_difference(largest, pair_devices, lowest=True)[0]
+    least_tail = measure.peak_difference(largest, tails, lowest=True)[0]
+
+    say("driver_in_p1db_mv", 1e3 * 10 ** (level_in / 20))
+    say("vce_min_driver_v", min(least_pair, least_tail))
+    say("vce_min_pair_v", least_pair)
+    say("vce_min_tail_v", least_tail)
+    say("vce_max_pair_v", measure.peak_difference(largest, pair_devices)[0])
+
+
+# ------------------------------------------------------------------------------
 #  system and transitions
 # ------------------------------------------------------------------------------
 
@@ -175,7 +208,7 @@ def transitions(folder):
     print(f"vce_peak_device: {device}")
 
 
-BENCHES = {"sparam": sparam, "power": power, "system": system, "transitions": transitions}
+BENCHES = {"sparam": sparam, "power": power, "driver": driver, "system": system, "transitions": transitions}
 
 
 def main(argv):

@@ -150,6 +150,16 @@ def test_peak_difference_picks_the_worst_in_either_order():
     assert measure.peak_difference(vectors, pairs[::-1]) == (pytest.approx(1.4), "q1")
 
 
+def test_least_difference_picks_the_lowest_in_either_order():
+    vectors = {"v(c1)": np.array([1.0, 0.4, 1.1]), "v(c2)": np.array([0.9, 0.6, 0.5]), "v(e2)": np.array([0.0, 0.1, 0.3])}
+    pairs = [("q1", "c1", "0"), ("q2", "c2", "e2")]
+    assert measure.peak_difference(vectors, pairs, lowest=True) == (pytest.approx(0.2), "q2")
+    assert measure.peak_difference(vectors, pairs[::-1], lowest=True) == (pytest.approx(0.2), "q2")
+    vectors["v(c1)"] = np.array([1.0, 0.15, 1.1])
+    assert measure.peak_difference(vectors, pairs, lowest=True) == (pytest.approx(0.15), "q1")
+    assert measure.peak_difference(vectors, pairs[::-1], lowest=True) == (pytest.approx(0.15), "q1")
+
+
 def test_peak_difference_fails_on_a_missing_node():
     with pytest.raises(measure.MeasureError):
         measure.peak_difference({"v(c1)": np.ones(3)}, [("q1", "c1", "e1")])

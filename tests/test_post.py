@@ -90,3 +90,52 @@ def test_system_fails_on_missing_or_garbled_records(tmp_path):
     (tmp_path / "system.raw").write_text("Title: cut\nNo. Variables: 2\n")
     with pytest.raises(SystemExit):
         post.main(["system", str(tmp_path)])
+
+
+# ------------------------------------------------------------------------------
+#  driver
+# ------------------------------------------------------------------------------
+
+DRIVER_DECK = """driver walker case
+.subckt pair outp outn inp inn emit_p emit_n bias gnd
+xq1 outn inp emit_p gnd npn13G2 Nx=7
+xq2 outp inn emit_n gnd npn13G2 Nx=7
+xq3 emit_p bias gnd gnd npn13G2 Nx=7
+xq4 emit_n bias gnd gnd npn13G2 Nx=7
+.ends
+xdriver drvp drvn inp inn emit_p emit_n bias 0 pair
+.end
+"""
+
+
+def driver_level(base, cycles=6, points=64):
+    """20 dB of gain that falls 0.5 dB for each dB of base drive above 0.2 V."""
+    time = np.arange(cycles * points + 1) / (points * F0)
+    tone = np.sin(2 * np.pi * F0 * time)
+    over = max(20 * math.log10(base / 0.2), 0)
+    collector = base * 10 ** ((20 - 0.5 * over) / 20)
+    return {"time": time,
+            "v(inp)": 1.2 + base / 2 * tone, "v(inn)": 1.2 - base / 2 * tone,
+            "v(drvp)": 1.1 + collector / 2 * tone, "v(drvn)": 1.1 - collector / 2 * tone,
+            "v(emit_p)": 0.35 + 0.1 * tone, "v(emit_n)": 0.35 - 0.1 * tone}
+
+
+def test_driver_known_compression_and_headroom(tmp_path, capsys):
+    (tmp_path / "run.sp").write_text(DRIVER_DECK)
+    for base in (0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35):
+        write_raw(tmp_path / f"driver_{base}.raw", driver_level(base))
+    post.driver(tmp_path)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
+    assert float(printed["driver_in_p1db_mv"]) == pytest.approx(200 * 10 ** (2 / 20), rel=1e-3)
+    # Largest drive: 0.35 V at the bases, 20 - 0.5 * 4.86 dB of gain
+    collector = 0.35 * 10 ** ((20 - 0.5 * 20 * math.log10(0.35 / 0.2)) / 20)
+    assert float(printed["vce_min_pair_v"]) == pytest.approx(1.1 - collector / 2 - 0.45, abs=2e-3)
+    assert float(printed["vce_min_tail_v"]) == pytest.approx(0.25, abs=2e-3)
+    assert float(printed["vce_max_pair_v"]) == pytest.approx(1.1 + collector / 2 - 0.25, abs=2e-3)
+
+
+def test_driver_fails_without_enough_levels(tmp_path):
+    (tmp_path / "run.sp").write_text(DRIVER_DECK)
+    write_raw(tmp_path / "driver_0.1.raw", driver_level(0.1))
+    with pytest.raises(SystemExit):
+        post.main(["driver", str(tmp_path)])

@@ -42,7 +42,7 @@ The figures below come from the sign-off run `signoff run signoff/rigel_drive.to
 | balun swing imbalance, balun alone | balun | 0.11 % | 2.64 %, slow_hot | ≤ 5 % (own) | schematic | met |
 | balun loss, differential load, common mode at f0 | balun | 0.89 dB, 71.1 Ω, 17.1 Ω | | | schematic | |
 | centre-tapped inductor Q at 2.45 GHz | inductor | 9.95, 0.49 Ω a half | | 9.5 to 10.5 (own) | schematic | met |
-| driver's own 1 dB point at its bases | driver | 286 mV | 237 mV, fast_cold | ≥ 340 mV (own stretch) | schematic | missed |
+| driver's own 1 dB point at its bases | driver | 286 mV | 236 mV, fast_cold | ≥ 340 mV (own stretch) | schematic | missed |
 | bias loop phase margin | bias_loop | 57.4° at 58 MHz | 52.6°, fast_cold | ≥ 45° | schematic | met |
 | whole-circuit gain after wake-up, −20 dBm | system | 23.48 dB | 20.09 dB, slow_hot | ≥ 12 dB | schematic | met |
 | wake-up, en rising to within 1 dB of final | system | 0.575 µs | 0.578 µs, slow_cold | ≤ 1 µs | schematic | met |
