@@ -148,6 +148,11 @@ def power(folder):
     plus, minus = there("colp_fund_v"), there("coln_fund_v")
     say("swing_imbalance_pct", 200 * abs(plus - minus) / (plus + minus))
 
+    # A collector that rises further above its DC level than it falls below sees an unequal harmonic load
+    say("trough_v", min(there("colp_trough_v"), there("coln_trough_v")))
+    say("symmetry_v", max(abs(there(f"{side}_peak_v") + there(f"{side}_trough_v") - 2 * there(f"{side}_dc_v"))
+                          for side in ("colp", "coln")))
+
 
 # ------------------------------------------------------------------------------
 #  driver

@@ -139,3 +139,70 @@ def test_driver_fails_without_enough_levels(tmp_path):
     write_raw(tmp_path / "driver_0.1.raw", driver_level(0.1))
     with pytest.raises(SystemExit):
         post.main(["driver", str(tmp_path)])
+
+
+# ------------------------------------------------------------------------------
+#  power
+# ------------------------------------------------------------------------------
+
+POWER_DECK = """power walker case
+.subckt core out gnd
+xq1 colp basep gnd gnd npn13G2 Nx=8
+xq2 coln basen gnd gnd npn13G2 Nx=8
+.ends
+xdut rfout 0 core
+.end
+"""
+
+
+def power_level(level_dbm, collectors, cycles=10, points=64):
+    """20 dB of gain that falls 0.5 dB for each dB of drive above -10 dBm, and fixed collector waves.
+
+    Each collector is dc + swing cos(wt) + second cos(2wt), so it rises swing + second above its DC level
+    and falls swing - second below it.
+    """
+    time = np.arange(cycles * points + 1) / (points * F0)
+    phase = 2 * np.pi * F0 * time
+    source = math.sqrt(200 * 1e-3 * 10 ** (level_dbm / 10))
+    output_dbm = level_dbm + 20 - 0.5 * max(level_dbm + 10, 0)
+    output = math.sqrt(2 * 50 * 1e-3 * 10 ** (output_dbm / 10))
+    record = {"time": time,
+              "v(src_p)": source * np.sin(phase), "v(src_n)": -source * np.sin(phase),
+              "v(rfout)": output * np.sin(phase),
+              "v(xdut.drvp)": 0.5 * source * np.sin(phase), "v(xdut.drvn)": -0.5 * source * np.sin(phase),
+              "v(vdd_board)": np.full(time.size, 1.5), "i(vvdd)": np.full(time.size, -3e-3),
+              "v(vcc_board)": np.full(time.size, 0.85), "i(vvcc)": np.full(time.size, -20e-3),
+              "v(vcc)": np.full(time.size, 0.85)}
+    for side, (dc, swing, second) in collectors.items():
+        record[f"v(xdut.{side})"] = dc + swing * np.cos(phase) + second * np.cos(2 * phase)
+    return record
+
+
+@pytest.mark.parametrize("colp, coln", [((0.84, 0.40, 0.01), (0.83, 0.45, 0.03)),
+                                        ((0.83, 0.45, 0.03), (0.84, 0.40, 0.01))])
+def test_power_known_trough_and_symmetry(tmp_path, capsys, colp, coln):
+    (tmp_path / "run.sp").write_text(POWER_DECK)
+    for level in (-30, -25, -20, -15, -10, -8, -6, -4, -2, 0):
+        write_raw(tmp_path / f"power_{level}.raw", power_level(level, {"colp": colp, "coln": coln}))
+    post.power(tmp_path)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
+
+    # 1 dB down at -8 dBm in, 11 dBm out
+    assert float(printed["pin_1db_dbm"]) == pytest.approx(-8, abs=0.01)
+    assert float(printed["p1db_dbm"]) == pytest.approx(11, abs=0.01)
+
+    # The lower trough and the larger asymmetry, whichever side holds them
+    assert float(printed["trough_v"]) == pytest.approx(0.83 - 0.45 + 0.03, abs=2e-3)
+    assert float(printed["symmetry_v"]) == pytest.approx(2 * 0.03, abs=2e-3)
+    assert float(printed["vce_peak_v"]) == pytest.approx(0.83 + 0.45 + 0.03, abs=2e-3)
+    assert float(printed["coln_dc_v"]) == pytest.approx(coln[0], abs=1e-4)
+
+
+def test_power_fails_on_missing_collector(tmp_path):
+    (tmp_path / "run.sp").write_text(POWER_DECK)
+    for level in (-30, -25, -20, -15, -10, -8, -6, -4, -2, 0):
+        record = power_level(level, {"colp": (0.84, 0.4, 0.01), "coln": (0.83, 0.45, 0.03)})
+        del record["v(xdut.coln)"]
+        write_raw(tmp_path / f"power_{level}.raw", record)
+    with pytest.raises(SystemExit):
+        post.main(["power", str(tmp_path)])
