@@ -45,8 +45,8 @@ vidd_driver vdd vdd_driver 0
 * ------------------------------------------------------------------------------
 *  Small signal, swept tone
 * ------------------------------------------------------------------------------
-* Each level runs 35 cycles and keeps the last 5. The largest level sits about
-* 2 dB past the driver's own 1 dB point at tt, where the headroom of the pair
+* Each level runs 35 cycles and keeps the last 5. The largest level sits past
+* the driver's own 1 dB point at every corner, where the headroom of the pair
 * and the tails is read.
 .control
 save rfin_p rfin_n drvp drvn vidd_driver#branch
@@ -62,7 +62,7 @@ let driver_gain_db = db(v(drvp) - v(drvn))
 print s11_db driver_gain_db
 
 save inp inn drvp drvn xdriver.emit_p xdriver.emit_n
-foreach level 0.005 0.03 0.05 0.065 0.075 0.085 0.095 0.11 0.125
+foreach level 0.005 0.03 0.05 0.065 0.085 0.11 0.14 0.17 0.2 0.24 0.29
   alterparam amplitude = $level
   reset
   tran 2p 14.2857n 12.2n

@@ -108,8 +108,9 @@ T {Nx=1: Vbe multiplier,
 20 uA load margin} 945 515 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1100 530 0 0 {name=l86 sig_type=std_logic lab=vb_in}
 C {lab_pin.sym} 1100 590 0 0 {name=l87 sig_type=std_logic lab=vs_b}
-C {sg13g2_pr/rppd.sym} 1100 560 0 0 {name=R5 w=0.5e-6 l=54e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-T {28 kohm: ratio 1.53} 1145 515 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1100 560 0 0 {name=R5 w=0.5e-6 l=41.3e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {21 kohm: ratio 1.40, the driver
+emitters near 0.2 V for collector room} 1145 515 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1300 530 0 0 {name=l90 sig_type=std_logic lab=vs_b}
 C {lab_pin.sym} 1300 590 0 0 {name=l91 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/rppd.sym} 1300 560 0 0 {name=R6 w=0.5e-6 l=102e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}

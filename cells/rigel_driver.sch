@@ -33,38 +33,50 @@ C {lab_pin.sym} 120 250 0 0 {name=l16 sig_type=std_logic lab=emit_p}
 C {lab_pin.sym} 80 280 0 0 {name=l17 sig_type=std_logic lab=vb_tail}
 C {lab_pin.sym} 120 310 0 0 {name=l18 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 120 280 0 0 {name=l19 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 100 280 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=7}
-T {Nx=7, two a side: 1.4 mA a side
-at 100 uA/Nx from vb_tail} 145 235 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 100 280 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=10}
+T {Nx=10, three a side: 3 mA a side
+at 100 uA/Nx from vb_tail, so the pair
+swings the output-stage input unclipped} 145 235 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 250 0 0 {name=l20 sig_type=std_logic lab=emit_p}
 C {lab_pin.sym} 280 280 0 0 {name=l21 sig_type=std_logic lab=vb_tail}
 C {lab_pin.sym} 320 310 0 0 {name=l22 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 320 280 0 0 {name=l23 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 300 280 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=7}
+C {sg13g2_pr/npn13G2.sym} 300 280 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=10}
 C {lab_pin.sym} 520 250 0 0 {name=l24 sig_type=std_logic lab=emit_n}
 C {lab_pin.sym} 480 280 0 0 {name=l25 sig_type=std_logic lab=vb_tail}
 C {lab_pin.sym} 520 310 0 0 {name=l26 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 520 280 0 0 {name=l27 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 500 280 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=7}
+C {sg13g2_pr/npn13G2.sym} 500 280 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=10}
 C {lab_pin.sym} 720 250 0 0 {name=l28 sig_type=std_logic lab=emit_n}
 C {lab_pin.sym} 680 280 0 0 {name=l29 sig_type=std_logic lab=vb_tail}
 C {lab_pin.sym} 720 310 0 0 {name=l30 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 720 280 0 0 {name=l31 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 700 280 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=7}
+C {sg13g2_pr/npn13G2.sym} 700 280 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=10}
+C {lab_pin.sym} 920 250 0 0 {name=l46 sig_type=std_logic lab=emit_p}
+C {lab_pin.sym} 880 280 0 0 {name=l47 sig_type=std_logic lab=vb_tail}
+C {lab_pin.sym} 920 310 0 0 {name=l48 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 920 280 0 0 {name=l49 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 900 280 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=10}
+C {lab_pin.sym} 1120 250 0 0 {name=l50 sig_type=std_logic lab=emit_n}
+C {lab_pin.sym} 1080 280 0 0 {name=l51 sig_type=std_logic lab=vb_tail}
+C {lab_pin.sym} 1120 310 0 0 {name=l52 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1120 280 0 0 {name=l53 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1100 280 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=10}
 T {Degeneration and loads} 0 400 0 0 0.3 0.3 {}
 C {lab_pin.sym} 100 470 0 0 {name=l32 sig_type=std_logic lab=emit_p}
 C {lab_pin.sym} 100 530 0 0 {name=l33 sig_type=std_logic lab=emit_n}
-C {sg13g2_pr/rppd.sym} 100 500 0 0 {name=R1 w=2e-6 l=0.96e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-T {160 ohm: 1 dB point near
-0.4 V peak at the bases} 145 455 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 100 500 0 0 {name=R1 w=2e-6 l=1.27e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {200 ohm: gain near 1 into the
+output stage, linear to 0.3 V
+peak a side at the bases} 145 455 0 0 0.2 0.2 {}
 C {lab_pin.sym} 400 470 0 0 {name=l34 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 400 530 0 0 {name=l35 sig_type=std_logic lab=outn}
-C {sg13g2_pr/rppd.sym} 400 500 0 0 {name=R2 w=2e-6 l=1.66e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-T {250 ohm: 0.35 V drop leaves
-headroom for the swing at 1.4 V} 445 455 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 500 0 0 {name=R2 w=2e-6 l=0.69e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {125 ohm: 0.38 V drop at 3 mA, 40 mV
+kept for a supply switch at 1.4 V} 445 455 0 0 0.2 0.2 {}
 C {lab_pin.sym} 700 470 0 0 {name=l36 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 700 530 0 0 {name=l37 sig_type=std_logic lab=outp}
-C {sg13g2_pr/rppd.sym} 700 500 0 0 {name=R3 w=2e-6 l=1.66e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 700 500 0 0 {name=R3 w=2e-6 l=0.69e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 T {Wire loads} 0 620 0 0 0.3 0.3 {}
 C {lab_pin.sym} 100 690 0 0 {name=l38 sig_type=std_logic lab=emit_p}
 C {lab_pin.sym} 100 750 0 0 {name=l39 sig_type=std_logic lab=gnd}

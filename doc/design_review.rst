@@ -33,27 +33,27 @@ finding and what that run showed, all on the schematic.
      - Any corner: an ideal lattice leaves the collector common mode near 500 ohm, so the worse collector swings 12 to 45 % more than the other and P1dB loses 1 to 3 dB
      - blocks p1db
      - The centre-tapped coil gives a low common-mode impedance at f0, and the lattice is retuned around it for equal swings
-     - balun bench, row balun_balance (imbalance at most 5 %); power bench, row collector_balance at P1dB. Ran at all four corners: the balun alone stays within 2.64 % (0.11 % at tt) with 17.1 ohm common mode at f0. At P1dB the imbalance is 4.79 % at tt but 5.63 % at fast_cold, a listed miss
+     - balun bench, row balun_balance (imbalance at most 5 %); power bench, row collector_balance at P1dB. Ran at all four corners: the balun alone stays within 1.46 % with 4.1 to 4.7 ohm of common mode at f0. At P1dB the imbalance is 1.67 % at most (slow_hot)
    * - R3
      - Every corner: an undegenerated driver pair compresses 13 to 18 dB before the system P1dB drive
      - blocks p1db, pae
      - Driver on split tails with rppd degeneration between the emitters
-     - power bench, row driver_linearity (the driver's own gain drop at the P1dB drive at most 0.5 dB); driver bench at slow_hot and slow_cold. Ran at all four corners: the driver's gain into the output stage falls 1.73 dB at the tt P1dB drive, so the driver compresses first. A listed miss, with two attempts recorded
+     - power bench, row driver_linearity (the driver's own gain drop at the P1dB drive at most 0.5 dB); driver bench at slow_hot and slow_cold. Ran at all four corners: the driver's gain falls 0.36 dB at most (slow_hot) at the P1dB drive, and its own 1 dB point is 732 mV or more at its bases
    * - R4
      - Cold corners: the mirror's reference device sees 2 Vbe, 1.62 to 1.73 V, from collector to emitter
      - blocks vce_peak
      - sg13_hv NMOS cascode between the iref pin and the reference collector, gate on vdd
-     - power and transitions benches judge every npn13G2, bias devices included. Ran at all four corners: the reference device peaks at 1.03 V at fast_cold in the transitions run. The row misses at fast_cold through the output pair, not the bias devices
+     - power and transitions benches judge every npn13G2, bias devices included. Ran at all four corners: the reference device peaks at 1.03 V at fast_cold in the transitions run. The vce_peak row is met at every corner (1.398 V at fast_cold)
    * - R5
      - fast_cold, vcc 0.9 V: the knee is only 0.12 to 0.17 V, so a knee-limited stage peaks at 1.62 to 1.66 V
      - blocks vce_peak
      - Per-collector swing window at P1dB, at least 0.45 V at slow_hot and at most 0.65 V at fast_cold
-     - power bench at fast_cold (row vce_peak) and the crossing fast, cold, 0.9 V, 3 dB past P1dB, outside CI. Ran at fast_cold in CI: 1.781 V at P1dB, a listed miss. The crossing outside CI has not been run
+     - power bench at fast_cold (row vce_peak) and the crossing fast, cold, 0.9 V, 3 dB past P1dB, outside CI. Ran at all four corners: 1.398 V at fast_cold with 0.51 V of collector swing, and 1.437 V at most over 5 mismatch samples. The crossing outside CI has not been run
    * - R6
      - fast_cold at P1dB drive, en falling or a 20 ns en glitch: a clamp that cuts the stage in 0.1 ns kicks the collectors 0.5 to 0.7 V above vcc
      - breaks the 1.6 V rule unseen
      - The hold clamps' gate inverters ramp over about 5 ns, and the power-down switches turn on later still
-     - transitions bench, row transition_vce (peak Vce of every npn13G2 at most 1.6 V, en falling at four RF phases and a 20 ns glitch). Ran at all four corners: 1.504 V at tt, where each en fall adds under 2 mV over the steady swing. 1.823 V at fast_cold, a listed miss
+     - transitions bench, row transition_vce (peak Vce of every npn13G2 at most 1.6 V, en falling at four RF phases and a 20 ns glitch). Ran at all four corners: 1.684 V at fast_cold and 1.534 V at tt, both on the driver pair in power-down (cases L4 and L5), a listed miss. The output pair stays within its steady swing
    * - R7
      - slow_cold during hold: the follower feeds both ballast resistors into the hold clamps and, without a cascode, the reference reaches 1.62 V
      - breaks the 1.6 V rule unseen
@@ -68,7 +68,7 @@ finding and what that run showed, all on the schematic.
      - Any corner with a real vcc feed: a 1 nH bond wire with a 10 pF bypass detunes the shunt branch, and 5 pF resonates at 2.25 GHz
      - degrades margin
      - Benches feed vdd and vcc through the package model (1 nH, 0.2 ohm). The tap carries no fundamental, and the on-chip bypass is at least 30 pF, damped
-     - sparam (row stability_mu) and power benches with the package model. Ran at all four corners: mu is at least 1.02, its lowest point at 0.1 GHz
+     - sparam (row stability_mu) and power benches with the package model. Ran at all four corners: mu is at least 1.016, its lowest point at 0.1 GHz
    * - R10
      - 8 cores: the plan's CPU budget left out the drawn core's configuration and the planted faults
      - degrades margin
@@ -79,3 +79,35 @@ finding and what that run showed, all on the schematic.
      - blocks p1db and three more rows
      - Once the core is drawn, its layout key is set in the main configuration, so that the sparam and power benches simulate the extracted output stage and bias at all four corners. Their run time is budgeted for that
      - Not built yet: the core is not drawn. The case stands in the pending list until it is
+
+2 Findings of the first landing
+-------------------------------
+
+The first whole circuit was reviewed as it landed. The findings below bear on
+the signal path. Each figure comes from the schematic, on the power bench at
+all four corners unless another bench is named.
+
+.. list-table:: First-landing findings on the signal path
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - L1
+     - tt and fast_cold at the P1dB drive: both collectors sit at 0.20 to 0.23 V for a third of every cycle, and coln peaks at 1.781 V at fast_cold
+     - blocks vce_peak
+     - The pair's DC current is bounded at a shared tail (4.6 ohm sink, 20 pF, clamp QL through level shift QX) with the mirror diode referred to the tail, so the stage compresses on current
+     - Lower trough at P1dB 0.349 V or more, peak Vce 1.398 V at most, P1dB within 0.9 dB of the saturated output at every corner. The trough and symmetry figures are printed but have no row yet
+   * - L2
+     - Any corner: coln sees 0.29 pF and a series 0.85 pF, colp 2.33 pF, so 2f0 and 3f0 loads differ and HD3 is -15 to -22 dBc
+     - blocks vce_peak, stretch hd3
+     - 2f0 common-mode trap (4 pF from each collector to 0.113 nH), lattice retuned for equal 3f0 loads and the same 44 ohm at every MIM corner
+     - Peak above DC against trough below DC within 0.056 V, HD3 -39.0 dBc or lower, balun bench common mode 1.4 to 2.8 ohm at 2f0. Balun loss 1.42 to 1.49 dB, above the 1.0 dB budget of the plan
+   * - L3
+     - P1dB spreads 4.25 dB over the corners, 6.10 dBm at slow_hot, where the driver sets P1dB
+     - blocks p1db at a crossing
+     - Driver tails 1.4 to 3 mA a side with 125 ohm loads and 200 ohm degeneration, vb_in ratio 1.53 to 1.40, base feeds 700 to 400 ohm
+     - P1dB 7.47 dBm (slow_hot) to 9.20 dBm (fast_cold), spread 1.73 dB, driver drop 0.36 dB at most. A 40 mV drop on the driver loads, as a supply switch would add, moves slow_hot P1dB by 0.02 dB (scratch run). The passives-against-transistors crossing has not been run

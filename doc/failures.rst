@@ -6,9 +6,11 @@ Design failures
 ===============
 
 Each failure below was met in simulation while the first whole circuit was
-built at the typical corner. The run that showed it is named where it is a
-bench of the project; the others were scratch runs of a single block. Every
-figure here comes from the schematic.
+built at the typical corner, or later while the signal path was closed over
+the four corners. The run that showed it is named where it is a bench of the
+project; the others were scratch runs of a single block. A try named on the
+power bench ran the project's power deck on a trial netlist. Every figure here
+comes from the schematic.
 
 1 Bias and output stage
 -----------------------
@@ -54,6 +56,36 @@ figure here comes from the schematic.
    * - Slow_hot P1dB 4.7 dBm with a quiescent of 8 mA
      - The class-AB gain expansion carries P1dB at slow_hot, and a higher quiescent removes it
      - Quiescent lowered to about 4.5 mA from vcc
+   * - Peak Vce 1.781 V and trough 0.205 V at fast_cold, P1dB spread 4.25 dB (power bench, every corner)
+     - Compression came only from collector saturation, whose knee and rail move with the corner, and the balun rang each collector up while its device was off
+     - The pair's DC current is bounded at the tail, so the stage compresses before the collectors reach the knee (rows below)
+   * - Tail sink as an lv NMOS of 1.5 mm mirrored from a local reference: P1dB 0.53 dBm at tt and -4.3 dBm at slow_cold, vcc current 6 to 10 mA at P1dB (power bench)
+     - In triode the NMOS carried 5.6 mA at 25 mV and 14 mA at 0.1 V at tt, and about 25 % less at slow_hot, so the tail rose and cut the pair long before the intended 25 mA
+     - Rejected; a bounded current at 0.1 V of headroom needs feedback, not a wide MOS
+   * - With the tail limit modelled as 25 mA times tanh(v/60 mV) and the base bias on ground, P1dB 5.66 dBm at slow_hot (power bench)
+     - Every millivolt the tail rose below the limit came off the pair's Vbe, so the gain fell from the smallest drive
+     - QD's emitter moved to the tail, so the pair keeps its bias while the tail rises
+   * - QD on the tail with only the 5 ohm sink: vcc current 40 mA and P1dB 10.65 dBm at fast_cold, symmetry 0.125 V (power bench)
+     - Nothing bounds the current once the bias follows the tail
+     - QL pulls vb_out down through the QX level shift once the tail passes about 0.1 V
+   * - Clamp with QL's base on mirror_b (QL:QD = 1:3) and a 4 ohm sink: limit 24.6 mA at slow_hot and 37 mA at fast_cold, P1dB 6.46 and 10.07 dBm (power bench)
+     - The knee sat only VT ln 3 above the tail's rest level, so QL bled bias early and the limit grew with the logarithm of the drive
+     - QX, fed about 4 uA through RX, sets QL's knee near 3.7 VT
+   * - RX of 9 kohm: P1dB 5.96 dBm at fast_cold (power bench)
+     - About 11 uA into QX put the knee near 70 mV at -40 C, barely above the tail's level under drive
+     - RX 25 kohm
+   * - P1dB 6.83 dBm at slow_cold with a 5.2 ohm sink (power bench)
+     - At -40 C the knee is lowest while the wcs sink is highest, so the clamp started soft near the rest level
+     - Sink 2 x 9.2 ohm (4.6 ohm), P1dB 7.58 dBm at slow_cold and 9.2 dBm at fast_cold
+   * - Output stage gain falling from the smallest drive at slow_hot, P1dB 4.6 dBm with 1 kohm base feeds and the tail limit modelled as 28 mA times tanh(v/40 mV) (power bench)
+     - The rectified base current at beta near 300 dropped across the feeds and cut the bias
+     - 400 ohm feeds, 14 mV of drop at slow_hot, and the driver sized for their load; 6.69 dBm with the same model
+   * - Quiescent lowered for margin, vb_out 0.49 to 0.42 mA: driver gain drop 0.81 dB at the slow_hot P1dB drive (power bench)
+     - Less output-stage gm needs more base swing than the driver gives linearly
+     - vb_out kept at 0.49 mA; quiescent 16.3 mW at tt and 19.6 mW at most over 10 mismatch samples (quiescent bench)
+   * - QX and QL at Nx=4 for matching: P1dB 7.52 dBm at fast_cold and 6.58 to 8.86 dBm over 5 mismatch samples (power bench)
+     - The larger QX lowers its Vbe and raises its current, which moved the knee down, and the spread grew
+     - QX and QL kept at Nx=1
 
 2 Input match and driver
 ------------------------
@@ -71,6 +103,12 @@ figure here comes from the schematic.
    * - The driver could not swing the output stage's input (driver bench)
      - 0.8 mA tails and 300 ohm loads against about 318 fF a side
      - 1.4 mA tails and 250 ohm loads, 2.73 mA of the 3 mA budget
+   * - Driver gain falling 1.73 dB at tt and 1.96 dB at fast_cold at the P1dB drive (power bench)
+     - 1.4 mA tails clipped into the output stage's input of about 0.2 pF and 1.4 mS a side, with 0.35 V on 250 ohm loads
+     - 3 mA tails (three Nx=10 a side), 125 ohm loads and 200 ohm degeneration, drop 0.36 dB at most
+   * - The driver bench reported no 1 dB point (driver bench, every corner)
+     - The widened driver stays within 0.9 dB up to 480 mV at its bases, the top of the old sweep
+     - Sweep extended to 0.29 V of source amplitude, 1.3 to 2.4 dB past the 1 dB point
 
 3 Balun and inductor models
 ---------------------------
@@ -103,6 +141,12 @@ figure here comes from the schematic.
    * - Collector imbalance up to 5.6 % at the capacitor corners (balun bench)
      - All of the retuned lattice's asymmetry is capacitive, so it moves with the MIM corner
      - Two-branch damped vcc bypass and a lattice tuned jointly at typical, slow and fast capacitors, worst case 2.64 %
+   * - coln 0.15 V above colp at fast_cold and HD3 of -15 to -22 dBc (power bench)
+     - colp had 2.33 pF to ground and coln 0.29 pF with a series 0.85 pF, so 2f0 and 3f0 loads differed (coln saw 59 ohm of common mode at 2f0)
+     - 2f0 trap (4 pF from each collector to a 0.113 nH inductor) and a lattice retuned around it, 1.4 to 2.8 ohm common mode at 2f0
+   * - Lattice for 50 ohm with the least loss: trough 0.266 V at fast_cold, 0.04 V deeper on coln (power bench)
+     - At 3f0 coln saw 12 ohm of resistance through C1 against -j13 ohm on colp, and the collector load rose about 10 % with bcs capacitors
+     - Lattice tuned also for equal 3f0 loads and the same load at both MIM corners, 44 ohm at every corner, at 1.45 dB of loss against 1.1 dB
 
 4 Sequencer and benches
 -----------------------

@@ -2,7 +2,7 @@
 
 rigel-drive is a 2.45 GHz differential power-amplifier driver hard macro on IHP SG13G2 for a Bluetooth-class transmitter. It amplifies the transmitter's differential drive in two npn13G2 stages and combines the output pair into a single-ended 50 Ω pad through an on-chip lumped LC lattice balun, whose centre-tapped shunt inductor also feeds both collectors from the 0.85 V buck rail. A small SystemVerilog sequencer wakes the macro from power-down within 1 µs, so the transmitter can sleep between 625 µs slots.
 
-The design is at its first whole-circuit step. Every analog block exists as first-cut transistors, and the sequencer RTL runs inside the whole-circuit transient. Corners, mismatch and the drawn core come next, so only the typical corner has been worked on.
+The signal path (input match, driver, output stage and balun) has been closed over the four corners on the schematic. The output stage compresses on a bounded tail current rather than on collector saturation, and the balun holds both collectors on equal, low loads at 2f0 and 3f0. The drawn core, the behavioural model and the sequencer's own bench come next.
 
 ## 1 Block diagram
 
@@ -23,33 +23,38 @@ The signal path and the control path are shown below.
 
 ## 2 Results
 
-The figures below come from the sign-off run `signoff run signoff/rigel_drive.toml` of 2026-12-21, which CI repeats. Each is simulated on the schematic, since nothing is drawn yet. The typical corner is tt with vdd 1.5 V, vcc 0.85 V, vlogic 1.2 V and 27 C, and the worst column gives the worst of the four corners of that run (powerdown at 85 C and the top supplies). Rows that are not met stand in `signoff/pending`.
+The figures below come from single-bench runs, `signoff sim signoff/rigel_drive.toml BENCH --corner CORNER --samples 0`, at each of the four corners, and are simulated on the schematic, since nothing is drawn yet. The whole sign-off run has not been repeated for them. The typical corner is tt with vdd 1.5 V, vcc 0.85 V, vlogic 1.2 V and 27 C, and the worst column gives the worst of the four corners (powerdown at 85 C and the top supplies). Rows that are not met stand in `signoff/pending`.
 
 | Figure | Bench | Typical | Worst corner | Limit | Source | Status |
 |---|---|---|---|---|---|---|
-| small-signal gain at 2.45 GHz | sparam | 22.48 dB | 19.91 dB, slow_hot | ≥ 12 dB | schematic | met |
-| S11 at 2.45 GHz | sparam | −22.49 dB | −12.68 dB, slow_hot | ≤ −10 dB (stretch) | schematic | met |
-| stability factor µ, 0.1 to 20 GHz | sparam | 1.023 | 1.020, fast_cold | ≥ 1 (own) | schematic | met |
-| gain over 10 mismatch samples | sparam | 20.54 dB lowest | | ≥ 12 dB | schematic | met |
-| output P1dB at the pad | power | 8.49 dBm | 6.10 dBm, slow_hot | ≥ 6 dBm | schematic | met |
-| PAE at P1dB | power | 29.4 % | 22.0 %, slow_hot | ≥ 12 % | schematic | met |
-| peak Vce of every npn13G2 at P1dB | power | 1.485 V | 1.781 V, fast_cold | ≤ 1.6 V | schematic | missed at fast_cold |
-| HD3 at P1dB | power | −17.8 dBc | −15.4 dBc, fast_cold | ≤ −30 dBc (stretch) | schematic | missed |
-| driver's own gain drop at the P1dB drive | power | 1.73 dB | 1.96 dB, fast_cold | ≤ 0.5 dB (own) | schematic | missed |
-| DC drop from vcc to each collector at P1dB | power | 7.2 mV | 9.0 mV, fast_cold | ≤ 30 mV (own) | schematic | met |
-| collector swing imbalance at P1dB | power | 4.79 % | 5.63 %, fast_cold | ≤ 5 % (own) | schematic | missed at fast_cold |
-| collector swing at P1dB, colp and coln | power | 0.547 V and 0.574 V peak | | | schematic | |
-| balun swing imbalance, balun alone | balun | 0.11 % | 2.64 %, slow_hot | ≤ 5 % (own) | schematic | met |
-| balun loss, differential load, common mode at f0 | balun | 0.89 dB, 71.1 Ω, 17.1 Ω | | | schematic | |
+| small-signal gain at 2.45 GHz | sparam | 18.56 dB | 16.88 dB, slow_hot | ≥ 12 dB | schematic | met |
+| S11 at 2.45 GHz | sparam | −29.28 dB | −13.15 dB, slow_hot | ≤ −10 dB (stretch) | schematic | met |
+| stability factor µ, 0.1 to 20 GHz | sparam | 1.019 | 1.016, fast_cold | ≥ 1 (own) | schematic | met |
+| gain over 10 mismatch samples, tt | sparam | 17.79 dB lowest | | ≥ 12 dB | schematic | met |
+| output P1dB at the pad | power | 9.09 dBm | 7.47 dBm, slow_hot | ≥ 6 dBm | schematic | met |
+| P1dB spread over the four corners | power | 1.73 dB | | | schematic | |
+| PAE at P1dB | power | 23.8 % | 20.0 %, slow_hot | ≥ 12 % | schematic | met |
+| peak Vce of every npn13G2 at P1dB | power | 1.359 V | 1.398 V, fast_cold | ≤ 1.6 V | schematic | met |
+| peak Vce at P1dB over 5 mismatch samples, fast_cold | power | 1.437 V highest | | ≤ 1.6 V | schematic | met |
+| HD3 at P1dB | power | −46.0 dBc | −39.0 dBc, fast_cold | ≤ −30 dBc (stretch) | schematic | met |
+| driver's own gain drop at the P1dB drive | power | 0.06 dB | 0.36 dB, slow_hot | ≤ 0.5 dB (own) | schematic | met |
+| DC drop from vcc to each collector at P1dB | power | 3.4 mV | 3.4 mV, fast_cold | ≤ 30 mV (own) | schematic | met |
+| collector swing imbalance at P1dB | power | 0.31 % | 1.67 %, slow_hot | ≤ 5 % (own) | schematic | met |
+| lower collector trough at P1dB | power | 0.349 V | 0.349 V, tt | | schematic | |
+| peak above DC against trough below DC, larger collector | power | 0.056 V | 0.056 V, tt | | schematic | |
+| balun swing imbalance, balun alone | balun | 0.28 % | 1.46 %, fast_cold | ≤ 5 % (own) | schematic | met |
+| balun loss, differential load, common mode at f0 and 2f0 | balun | 1.45 dB, 43.9 Ω, 4.3 Ω, 1.9 Ω | 1.49 dB, slow_hot | | schematic | |
 | centre-tapped inductor Q at 2.45 GHz | inductor | 9.95, 0.49 Ω a half | | 9.5 to 10.5 (own) | schematic | met |
-| driver's own 1 dB point at its bases | driver | 286 mV | 236 mV, fast_cold | ≥ 340 mV (own stretch) | schematic | missed |
-| bias loop phase margin | bias_loop | 57.4° at 58 MHz | 52.6°, fast_cold | ≥ 45° | schematic | met |
-| whole-circuit gain after wake-up, −20 dBm | system | 23.48 dB | 20.09 dB, slow_hot | ≥ 12 dB | schematic | met |
-| wake-up, en rising to within 1 dB of final | system | 0.575 µs | 0.578 µs, slow_cold | ≤ 1 µs | schematic | met |
-| peak Vce through power-down, hold and release | transitions | 1.504 V | 1.823 V, fast_cold | ≤ 1.6 V (own) | schematic | missed at fast_cold |
-| power-down current, both RF rails | powerdown | 0.58 nA | 1.5 nA, fast_cold | ≤ 2 µA | schematic | met |
-| power-down current with vlogic at 0 | powerdown | 0.58 nA | 1.5 nA, fast_cold | ≤ 2 µA (own) | schematic | met |
-| quiescent power, both RF rails | quiescent | 8.79 mW | 10.25 mW, worst of 10 mismatch samples | ≤ 20 mW | schematic | met |
+| driver's own 1 dB point at its bases | driver | 797 mV | 732 mV, slow_hot | ≥ 340 mV (own stretch) | schematic | met |
+| bias loop phase margin | bias_loop | 58.7° at 53 MHz | 50.4°, fast_cold | ≥ 45° | schematic | met |
+| whole-circuit gain after wake-up, −20 dBm | system | 19.42 dB | 17.78 dB, slow_hot | ≥ 12 dB | schematic | met |
+| wake-up, en rising to within 1 dB of final | system | 0.576 µs | 0.579 µs, slow_cold | ≤ 1 µs | schematic | met |
+| peak Vce through power-down, hold and release | transitions | 1.534 V | 1.684 V, fast_cold | ≤ 1.6 V (own) | schematic | missed at fast_cold |
+| power-down current, both RF rails | powerdown | 0.61 nA | 1.5 nA, fast_cold | ≤ 2 µA | schematic | met |
+| power-down current with vlogic at 0 | powerdown | 0.61 nA | 1.5 nA, fast_cold | ≤ 2 µA (own) | schematic | met |
+| quiescent power, both RF rails | quiescent | 16.34 mW | 19.58 mW, worst of 10 mismatch samples | ≤ 20 mW | schematic | met |
+
+The quiescent power exceeds the first-cut budget of about 12 mW. The driver draws 5.8 mA, so that it swings the output stage's input linearly, and the output pair idles near 4 mA a side for its gain at slow_hot.
 
 ## 3 Ports
 
@@ -76,12 +81,27 @@ Each analog block is an xschem leaf schematic in `cells/`, with the reason for e
 |---|---|---|
 | bias | cells/rigel_bias.sch | npn13G2 mirror fed from iref through an sg13_hv NMOS cascode, emitter-follower buffer, vb_in and vb_tail for the driver, a 0.49 mA current on vb_out for the output stage, damped on-chip vdd bypass, sg13_hv power-down switches with their gate inverters on vdd |
 | input match | cells/rigel_input_match.sch | series cap_cmim, shunt inductor, rppd base feeds from vb_in |
-| driver | cells/rigel_driver.sch | npn13G2 pair on split tails with rppd degeneration between the emitters, rppd loads |
-| output stage | cells/rigel_output_stage.sch | class-AB npn13G2 common-emitter pair, coupling cap_cmim, a diode-connected npn13G2 fed from vb_out that mirrors into the bases through 700 Ω rppd feeds, hold clamps at the bases with slowed gate inverters |
-| balun | cells/rigel_balun.sch | lattice whose shunt inductor is centre-tapped across the collectors with its tap on vcc, DC block, damped vcc bypass |
+| driver | cells/rigel_driver.sch | npn13G2 pair on split 3 mA tails with rppd degeneration between the emitters, 125 Ω rppd loads |
+| output stage | cells/rigel_output_stage.sch | class-AB npn13G2 common-emitter pair whose emitters share a tail node, coupling cap_cmim, a diode-connected npn13G2 fed from vb_out and referred to the tail that mirrors into the bases through 400 Ω rppd feeds, a bounded tail current (4.6 Ω rppd sink, 20 pF bypass and an npn13G2 clamp that takes vb_out once the tail passes about 0.1 V), hold clamps at the bases with slowed gate inverters |
+| balun | cells/rigel_balun.sch | lattice whose shunt inductor is centre-tapped across the collectors with its tap on vcc, a 2f0 common-mode trap (4 pF from each collector to a 0.113 nH inductor), DC block, damped vcc bypass |
 | inductors | spice/rigel_inductor.spice | lumped models with Q = 10 at 2.45 GHz and a separate metal DC resistance, plain and centre-tapped |
 | sequencer | rtl/rigel_sequencer.sv, spice/rigel_sequencer_cosim.spice | enable synchroniser and release counter, run in ngspice's d_cosim with the kit's buffer cells on vlogic |
 | top | spice/rigel_drive.spice | rigel_core (the analog chain) and rigel_drive (the macro) |
+
+### 4.1 Compression and harmonic loads
+
+The output pair's emitters share a tail node that sinks through 4.6 Ω of rppd to ground and is bypassed by 20 pF. The mirror diode QD sits on the same tail, so the pair keeps its bias while the rectified current lifts the tail. Once the tail passes about 0.1 V, QL, whose base follows the tail through the level-shift diode QX, takes the vb_out current away from QD and the pair's DC current stops rising near 24 to 29 mA. The stage therefore compresses on a bounded current with both collectors above 0.35 V, instead of on the knee. QL's threshold is about 3.7 VT, so the bound rises with temperature and offsets the lower gain of the hot corners.
+
+The balun holds both collectors on the same harmonic loads. A 4 pF capacitor from each collector meets a 0.113 nH inductor to ground, which resonates their common mode at 2f0 (1.4 to 2.8 Ω) and carries no differential current. The lattice is tuned around it for 44 Ω differential at every MIM corner and for 3f0 loads under 6 Ω at both collectors, at 1.45 dB of loss.
+
+The table below gives, for each corner of the power bench, the state at the P1dB drive. At every corner the output stage's bounded tail current sets P1dB, within 0.9 dB of the saturated output, and the driver's own gain has fallen by at most 0.36 dB (slow_hot).
+
+| Corner | P1dB | Saturated output | vcc current | Tail | Driver's own drop |
+|---|---|---|---|---|---|
+| tt | 9.09 dBm | 9.45 dBm | 28.9 mA | 0.133 V | 0.06 dB |
+| slow_cold | 7.58 dBm | 8.42 dBm | 23.5 mA | 0.117 V | −0.31 dB |
+| slow_hot | 7.47 dBm | 7.94 dBm | 24.3 mA | 0.122 V | 0.36 dB |
+| fast_cold | 9.20 dBm | 10.31 dBm | 28.2 mA | 0.120 V | −0.06 dB |
 
 The sequencer synchronises a rising en in two flip-flops, raises run_bias on the third clock edge, and raises run_output and ready six clock cycles later. A falling en clears every output at once, since en is the asynchronous reset. The hold clamps' gate inverters ramp over about 5 ns, and the power-down switches' inverters are slower still, so the output stage turns off before the driver and bias collapse.
 
