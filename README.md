@@ -38,7 +38,7 @@ The figures below come from single-bench runs, `signoff sim signoff/rigel_drive.
 | peak Vce at P1dB over 5 mismatch samples, fast_cold | power | 1.437 V highest | | ≤ 1.6 V | schematic | met |
 | HD3 at P1dB | power | −46.0 dBc | −39.0 dBc, fast_cold | ≤ −30 dBc (stretch) | schematic | met |
 | driver's own gain drop at the P1dB drive | power | 0.06 dB | 0.36 dB, slow_hot | ≤ 0.5 dB (own) | schematic | met |
-| DC drop from vcc to each collector at P1dB | power | 3.4 mV | 3.4 mV, fast_cold | ≤ 30 mV (own) | schematic | met |
+| DC drop from vcc to each collector at P1dB | power | 3.4 mV | 3.4 mV, tt | ≤ 30 mV (own) | schematic | met |
 | collector swing imbalance at P1dB | power | 0.31 % | 1.67 %, slow_hot | ≤ 5 % (own) | schematic | met |
 | lower collector trough at P1dB | power | 0.349 V | 0.349 V, tt | | schematic | |
 | peak above DC against trough below DC, larger collector | power | 0.056 V | 0.056 V, tt | | schematic | |
