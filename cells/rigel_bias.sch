@@ -45,8 +45,9 @@ about 35 uA} 180 40 0 0 0.2 0.2 {}
 T {1 kohm cuts the
 mirror current
 to 35 uA} 175 180 0 0 0.2 0.2 {}
-T {28 kohm
-ratio 1.53} 435 -215 0 0 0.2 0.2 {}
+T {21 kohm, ratio 1.40,
+driver emitters near
+0.2 V for headroom} 432 -234 0 0 0.2 0.2 {}
 T {Nx = 1 Vbe multiplier
 20 uA load margin} 560 -20 0 0 0.2 0.2 {}
 T {53 kohm
@@ -252,7 +253,7 @@ C {lab_pin.sym} 220 -200 0 1 {name=l10 sig_type=std_logic lab=p_gate}
 C {lab_pin.sym} 80 -80 1 1 {name=l11 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 190 0 0 1 {name=l12 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 160 60 0 0 {name=l13 sig_type=std_logic lab=q3_e}
-C {sg13g2_pr/rppd.sym} 420 -150 0 0 {name=R5 w=0.5e-6 l=54e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 420 -150 0 0 {name=R5 w=0.5e-6 l=41.3e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/npn13G2.sym} 520 -60 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/rppd.sym} 420 60 0 0 {name=R6 w=0.5e-6 l=102e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 340 0 0 0 {name=M8 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
