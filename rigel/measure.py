@@ -131,6 +131,25 @@ def settling_time(ends, power, start, tolerance_db=1.0, final_cycles=64):
     return ends[outside[-1]] - start, final
 
 
+def overshoot_db(ends, power, start, stop, rising=True, final_cycles=20):
+    """How far the per-cycle power of one drive step goes past its final level, in dB, never below 0.
+
+    The step lies between `start` and `stop`; its final level is the mean of its last final_cycles cycles.
+    A rising step is judged by its highest cycle, a falling one by its lowest.
+    """
+    ends = np.asarray(ends, dtype=float)
+    power = np.asarray(power, dtype=float)
+    inside = (ends > start) & (ends <= stop)
+    if inside.sum() <= final_cycles:
+        raise MeasureError(f"the step holds {inside.sum()} cycles, not more than the {final_cycles} that set its final level")
+    segment = power[inside]
+    final = segment[-final_cycles:].mean()
+    if final <= 0 or segment.min() <= 0:
+        raise MeasureError("a cycle of the step carries no power")
+    excess = segment.max() / final if rising else final / segment.min()
+    return max(10 * math.log10(excess), 0.0), final
+
+
 def crossing(time, value, level, rising=True, after=None):
     """First time that a waveform crosses a level in the given direction, by linear interpolation."""
     time = np.asarray(time, dtype=float)

@@ -213,7 +213,34 @@ def transitions(folder):
     print(f"vce_peak_device: {device}")
 
 
-BENCHES = {"sparam": sparam, "power": power, "driver": driver, "system": system, "transitions": transitions}
+# Drive steps of the tail_step bench: (start, stop, rising)
+STEPS = ((21e-9, 80e-9, True), (81e-9, 140e-9, False))
+
+
+def tail_step(folder):
+    """Envelope of the output through a drive step far past P1dB and back, where the tail clamp acts."""
+    vectors = raw.read(Path(folder) / "tail_step.raw")
+    time = vectors["time"]
+    if time[-1] < STEPS[-1][1] - 0.5 / F0:
+        raise measure.MeasureError(f"the record stops at {time[-1]:.4g} s, before the last step ends")
+    ends, watts = measure.cycle_power(time, vectors["v(rfout)"], F0, LOAD_OHMS, 0.0)
+    overshoots, settles = [], []
+    for start, stop, rising in STEPS:
+        overshoot, _ = measure.overshoot_db(ends, watts, start, stop, rising)
+        inside = (ends > start) & (ends <= stop)
+        settle, _ = measure.settling_time(ends[inside], watts[inside], start, tolerance_db=0.2, final_cycles=20)
+        overshoots.append(overshoot)
+        settles.append(settle)
+
+    # Past the falling step the stage is starved until the clamp lets its bias go, so that dip is a recovery
+    say("overshoot_db", overshoots[0])
+    say("dip_db", overshoots[1])
+    say("settle_ns", 1e9 * max(settles))
+    say("tail_peak_v", float(np.max(vectors["v(xdut.xoutput.tail)"])))
+
+
+BENCHES = {"sparam": sparam, "power": power, "driver": driver, "system": system, "transitions": transitions,
+            "tail_step": tail_step}
 
 
 def main(argv):

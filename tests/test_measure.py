@@ -203,3 +203,44 @@ def test_at_frequency_interpolates_and_refuses_outside():
     assert measure.at_frequency(frequencies, values, 2e9) == pytest.approx(2.0 + 2j)
     with pytest.raises(measure.MeasureError):
         measure.at_frequency(frequencies, values, 5e9)
+
+
+# ------------------------------------------------------------------------------
+#  Drive steps
+# ------------------------------------------------------------------------------
+
+def step_record(levels, cycles=60):
+    """Per-cycle power of steps at 1 ns a cycle: each level holds for `cycles` cycles."""
+    power = np.concatenate([np.full(cycles, level) for level in levels])
+    ends = 1e-9 * (np.arange(power.size) + 1)
+    return ends, power
+
+
+@pytest.mark.parametrize("where", [2, 7])
+def test_overshoot_rising_and_dip_falling(where):
+    ends, power = step_record([1.0, 4.0, 2.0])
+    power[60 + where] = 4.0 * 10 ** 0.2
+    power[120 + where] = 2.0 / 10 ** 0.3
+    overshoot, final = measure.overshoot_db(ends, power, 60.5e-9, 120.5e-9, rising=True)
+    assert overshoot == pytest.approx(2.0, abs=1e-9)
+    assert final == pytest.approx(4.0)
+    dip, final = measure.overshoot_db(ends, power, 120.5e-9, 180.5e-9, rising=False)
+    assert dip == pytest.approx(3.0, abs=1e-9)
+    assert final == pytest.approx(2.0)
+
+
+def test_overshoot_is_zero_for_a_monotone_step():
+    ends, power = step_record([1.0, 4.0])
+    power[60:70] = np.linspace(1.5, 4.0, 10)
+    assert measure.overshoot_db(ends, power, 60.5e-9, 120.5e-9, rising=True)[0] == 0.0
+    assert measure.overshoot_db(ends, power, 60.5e-9, 120.5e-9, rising=False)[0] == pytest.approx(10 * math.log10(4 / 1.5))
+
+
+def test_overshoot_rejects_short_or_dead_steps():
+    ends, power = step_record([1.0, 4.0], cycles=15)
+    with pytest.raises(measure.MeasureError):
+        measure.overshoot_db(ends, power, 15.5e-9, 30.5e-9)
+    ends, power = step_record([1.0, 4.0])
+    power[65] = 0.0
+    with pytest.raises(measure.MeasureError):
+        measure.overshoot_db(ends, power, 60.5e-9, 120.5e-9, rising=False)

@@ -206,3 +206,41 @@ def test_power_fails_on_missing_collector(tmp_path):
         write_raw(tmp_path / f"power_{level}.raw", record)
     with pytest.raises(SystemExit):
         post.main(["power", str(tmp_path)])
+
+
+# ------------------------------------------------------------------------------
+#  tail_step
+# ------------------------------------------------------------------------------
+
+def step_tone(up_ns, down_ns, points=32):
+    """Output steps at 21 and 81 ns: 1.5 dB of overshoot for up_ns, then a 4 dB dip for down_ns."""
+    time = np.arange(int(140e-9 * F0) * points + 1) / (points * F0)
+    amplitude = np.full(time.size, 0.1)
+    amplitude[time >= 21e-9] = 1.0
+    amplitude[(time >= 21e-9) & (time < (21 + up_ns) * 1e-9)] = 10 ** (1.5 / 20)
+    amplitude[time >= 81e-9] = 0.5
+    amplitude[(time >= 81e-9) & (time < (81 + down_ns) * 1e-9)] = 0.5 * 10 ** (-4 / 20)
+    tail = 0.05 + 0.15 * (time > 21e-9) * (time < 30e-9)
+    return {"time": time, "v(rfout)": amplitude * np.sin(2 * np.pi * F0 * time), "v(xdut.xoutput.tail)": tail}
+
+
+@pytest.mark.parametrize("up_ns, down_ns", [(6, 3), (3, 8)])
+def test_tail_step_known_overshoot_dip_and_settling(tmp_path, capsys, up_ns, down_ns):
+    write_raw(tmp_path / "tail_step.raw", step_tone(up_ns, down_ns))
+    post.tail_step(tmp_path)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
+    assert float(printed["overshoot_db"]) == pytest.approx(1.5, abs=0.01)
+    assert float(printed["dip_db"]) == pytest.approx(4.0, abs=0.01)
+    # The slower of the two steps, within a cycle
+    assert float(printed["settle_ns"]) == pytest.approx(max(up_ns, down_ns), abs=0.5)
+    assert float(printed["tail_peak_v"]) == pytest.approx(0.2, abs=1e-6)
+
+
+def test_tail_step_fails_on_a_missing_or_cut_record(tmp_path):
+    with pytest.raises(SystemExit):
+        post.main(["tail_step", str(tmp_path)])
+    record = step_tone(6, 3)
+    short = {name: values[record["time"] < 100e-9] for name, values in record.items()}
+    write_raw(tmp_path / "tail_step.raw", short)
+    with pytest.raises(SystemExit):
+        post.main(["tail_step", str(tmp_path)])
