@@ -49,8 +49,9 @@ T {wire load} 40 225 0 0 0.2 0.2 {}
 T {Nx = 1, takes vb_out
 from QD once the tail
 passes 0.1 V} 60 -50 0 0 0.2 0.2 {}
-T {Output pair, three Nx = 10 a side} 400 -580 0 0 0.3 0.3 {}
-T {30 Nx a side, about 1.5 mA/Nx
+T {Output pair, six Nx = 5 a side} 400 -580 0 0 0.3 0.3 {}
+T {30 Nx a side in six units for the
+common-centroid row, 1.5 mA/Nx
 at the 45 mA peak. Collector
 resistance near 1.7 ohm
 for the knee} 420 -230 0 0 0.2 0.2 {}
@@ -223,8 +224,8 @@ C {sg13g2_pr/cap_cpara.sym} 20 190 0 0 {name=CW11 model=cparasitic C=5f spicepre
 C {lab_pin.sym} 20 220 1 1 {name=l16 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/npn13G2.sym} 140 160 0 0 {name=QL model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 160 190 1 1 {name=l17 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 360 -300 0 0 {name=QP[2:0] model=npn13G2 spiceprefix=X Nx=10}
-C {sg13g2_pr/npn13G2.sym} 860 -300 0 1 {name=QN[2:0] model=npn13G2 spiceprefix=X Nx=10}
+C {sg13g2_pr/npn13G2.sym} 360 -300 0 0 {name=QP[5:0] model=npn13G2 spiceprefix=X Nx=5}
+C {sg13g2_pr/npn13G2.sym} 860 -300 0 1 {name=QN[5:0] model=npn13G2 spiceprefix=X Nx=5}
 C {lab_pin.sym} 410 -300 0 1 {name=l18 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 810 -300 0 0 {name=l19 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 920 -300 0 1 {name=l20 sig_type=std_logic lab=base_n}
