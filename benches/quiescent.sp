@@ -21,9 +21,13 @@ xdut rfin_p rfin_n rfout en clk iref ready vdd vcc vlogic 0 rigel_drive
 .control
 tran 1n 1.75u
 let supply = -v(vdd_board)*i(vvdd) - v(vcc_board)*i(vvcc)
+let supply_vdd = -v(vdd_board)*i(vvdd)
 meas tran supply_w avg supply from=1.646u to=1.746u
+meas tran vdd_w avg supply_vdd from=1.646u to=1.746u
 let pq_mw = 1e3*supply_w
-print pq_mw
+let pvdd_mw = 1e3*vdd_w
+let pvcc_mw = pq_mw - pvdd_mw
+print pq_mw pvdd_mw pvcc_mw
 .endc
 
 .end
