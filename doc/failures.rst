@@ -5,10 +5,10 @@
 Design failures
 ===============
 
-Each failure below was met in simulation while the first whole circuit was
-built at the typical corner. The run that showed it is named where it is a
-bench of the project; the others were scratch runs of a single block. Every
-figure here comes from the schematic.
+Each failure in sections 1 to 4 was met in simulation while the first whole
+circuit was built at the typical corner. The run that showed it is named where
+it is a bench of the project; the others were scratch runs of a single block.
+Every figure in those sections comes from the schematic.
 
 1 Bias and output stage
 -----------------------
@@ -120,3 +120,40 @@ figure here comes from the schematic.
    * - The transitions bench ran for more than ten minutes at tt
      - A print step of 10 ps also set the largest time step over 4.4 us, most of it without drive
      - 0.1 ns print step. The time step follows the truncation error, and the stress figures did not move
+
+5 Drawn core
+------------
+
+The failures below were met while the output stage was drawn. Each was found
+by ``signoff run`` with ``--only drc,lvs,pex`` on a configuration of kind
+analog that holds rigel_output_stage, and the capacitances come from its
+C-only extraction.
+
+.. list-table:: Failures in the layout of rigel_output_stage
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - pSD.i, pSD.j and pSD.j1 at the ends of every hold-clamp and inverter gate
+     - Magic's MOS generator with gate contacts at one end only leaves the other gate end 0.04 um from the guard ring's pSD
+     - Gate contacts at both ends, and the unused nf = 1 gate pads widened to the minimum metal2 area
+   * - Slt.c.TM1 on the topmetal1 that joins the tail bus to the CT top plates
+     - A 90 um wide sheet over the band between the tail bus and the capacitors needs slits above 30 um
+     - Four 21 um strips on each side with 2 um gaps
+   * - TM1.b notches and open drvp, drvn and vb_out nets in LVS
+     - The cmim PCell insets its topmetal1 by 0.49 to 0.55 um on the larger sizes, not 0.22 um, so the abutting straps missed it
+     - Straps overlap the top plates by more than 1 um
+   * - M1.b notch and an open hold net at R3
+     - The rppd terminal sits at l + 0.13 um, and the strap started 0.4 um higher
+     - Strap starts at the terminal
+   * - 78 fF between colp and coln
+     - Every 9 um wide collector riser crossed the other side's bus
+     - Two 2 um risers per device, 54 fF
+   * - 29 fF between base_p and base_n
+     - Base buses 0.4 um apart along the whole row
+     - Buses 1.2 um apart, 13.3 fF
+   * - base_n 10 fF above base_p
+     - Only the base_n fingers crossed the other base bus, and the row tap ran beside base_n
+     - Fingers of both sides run through both buses, and the tap moved under the tail bus, 73.7 fF against 70.7 fF
