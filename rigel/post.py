@@ -89,6 +89,10 @@ def power_levels(folder, cycles=8):
     if len(files) < 4:
         raise measure.MeasureError(f"{len(files)} drive levels in {folder}, four at least are needed")
     pairs = _pairs(folder)
+    # The output pair's emitters may sit on a tail node, so its own Vce is what saturates
+    output_pairs = [pair for pair in pairs if pair[1] in ("xdut.colp", "xdut.coln")]
+    if not output_pairs:
+        raise measure.MeasureError("no npn13G2 has its collector on xdut.colp or xdut.coln")
     rows = []
     for path in files:
         vectors = raw.read(path)
@@ -100,6 +104,7 @@ def power_levels(folder, cycles=8):
                    + measure.harmonic(time, vectors["v(vcc_board)"] * vectors["i(vvcc)"], F0, 0, cycles))
         drive = measure.harmonic(time, vectors["v(src_p)"] - vectors["v(src_n)"], F0, 1, cycles)
         driver = measure.harmonic(time, vectors["v(xdut.drvp)"] - vectors["v(xdut.drvn)"], F0, 1, cycles)
+        waves = {key: measure.resample(time, value, F0, cycles) for key, value in vectors.items() if key.startswith("v(")}
         row = {"input_dbm": measure.available_dbm(abs(drive), INPUT_OHMS),
                "driver_gain_db": measure.db(driver / drive),
                "vcc_pin_v": measure.harmonic(time, vectors["v(vcc)"], F0, 0, cycles),
@@ -107,9 +112,8 @@ def power_levels(folder, cycles=8):
                "hd3_dbc": 20 * math.log10(abs(third) / abs(fundamental)),
                "supply_w": supply,
                "vcc_ma": -1e3 * measure.harmonic(time, vectors["i(vvcc)"], F0, 0, cycles),
-               "vce_peak_v": measure.peak_difference(
-                   {key: measure.resample(time, value, F0, cycles) for key, value in vectors.items() if key.startswith("v(")},
-                   pairs)[0]}
+               "vce_peak_v": measure.peak_difference(waves, pairs)[0],
+               "vce_trough_v": measure.peak_difference(waves, output_pairs, lowest=True)[0]}
         for side in ("colp", "coln"):
             wave = measure.resample(time, vectors[f"v(xdut.{side})"], F0, cycles)
             row[f"{side}_dc_v"] = wave.mean()
@@ -150,6 +154,7 @@ def power(folder):
 
     # A collector that rises further above its DC level than it falls below sees an unequal harmonic load
     say("trough_v", min(there("colp_trough_v"), there("coln_trough_v")))
+    say("vce_trough_v", there("vce_trough_v"))
     say("symmetry_v", max(abs(there(f"{side}_peak_v") + there(f"{side}_trough_v") - 2 * there(f"{side}_dc_v"))
                           for side in ("colp", "coln")))
 

@@ -244,3 +244,34 @@ def test_tail_step_fails_on_a_missing_or_cut_record(tmp_path):
     write_raw(tmp_path / "tail_step.raw", short)
     with pytest.raises(SystemExit):
         post.main(["tail_step", str(tmp_path)])
+
+
+POWER_TAIL_DECK = """power walker case, pair on a tail
+.subckt core out gnd
+xq1 colp basep tail gnd npn13G2 Nx=5
+xq2 coln basen tail gnd npn13G2 Nx=5
+xq3 tail basep gnd gnd npn13G2 Nx=1
+.ends
+xdut rfout 0 core
+.end
+"""
+
+
+@pytest.mark.parametrize("colp, coln", [((0.84, 0.40, 0.01), (0.83, 0.45, 0.03)),
+                                        ((0.83, 0.45, 0.03), (0.84, 0.40, 0.01))])
+def test_power_vce_trough_is_taken_from_the_tail(tmp_path, capsys, colp, coln):
+    (tmp_path / "run.sp").write_text(POWER_TAIL_DECK)
+    for level in (-30, -25, -20, -15, -10, -8, -6, -4, -2, 0):
+        record = power_level(level, {"colp": colp, "coln": coln})
+        phase = 2 * np.pi * F0 * record["time"]
+        record["v(xdut.tail)"] = 0.12 + 0.02 * np.cos(2 * phase)
+        write_raw(tmp_path / f"power_{level}.raw", record)
+    post.power(tmp_path)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
+
+    grid = np.linspace(0, 2 * np.pi, 20001)
+    lowest = min((dc + swing * np.cos(grid) + second * np.cos(2 * grid) - 0.12 - 0.02 * np.cos(2 * grid)).min()
+                 for dc, swing, second in (colp, coln))
+    assert float(printed["vce_trough_v"]) == pytest.approx(lowest, abs=3e-3)
+    # Measured to ground, the trough ignores the tail
+    assert float(printed["trough_v"]) == pytest.approx(0.83 - 0.45 + 0.03, abs=2e-3)
