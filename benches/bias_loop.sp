@@ -19,11 +19,11 @@ rload  rfout 0 50
 * ------------------------------------------------------------------------------
 *  Bias cell with the injection, and the chain it feeds
 * ------------------------------------------------------------------------------
-xbias   iref run_bias vb_in vb_tail vb_out vdd 0 loop_a loop_b  rigel_bias
-xmatch  rfin_p rfin_n inp inn vb_in 0                          rigel_input_match
-xdriver inp inn drvp drvn vb_tail vdd 0                        rigel_driver
-xoutput drvp drvn colp coln vb_out run_output vdd 0            rigel_output_stage
-xbalun  colp coln rfout vcc 0                                  rigel_balun
+xbias   iref run_bias vb_in vb_tail vb_out vdd_driver vdd 0 loop_a loop_b rigel_bias
+xmatch  rfin_p rfin_n inp inn vb_in 0                                     rigel_input_match
+xdriver inp inn drvp drvn vb_tail vdd_driver 0                            rigel_driver
+xoutput drvp drvn colp coln vb_out run_output vdd 0                       rigel_output_stage
+xbalun  colp coln rfout vcc 0                                             rigel_balun
 
 vinj    loop_b loop_a dc 0 ac 1
 iinj    0      loop_b dc 0 ac 0

@@ -24,23 +24,24 @@ vsrc_n src_n  0      dc 0 ac -0.5 sin(0 {-amplitude} 2.45g)
 * ------------------------------------------------------------------------------
 *  Chain from the pins to the pad
 * ------------------------------------------------------------------------------
-xbias   iref run_bias vb_in vb_tail vb_out vdd 0 loop loop  rigel_bias
-xmatch  rfin_p rfin_n inp inn vb_in 0                      rigel_input_match
-xdriver inp inn drvp drvn vb_tail vdd_driver 0             rigel_driver
-xoutput drvp drvn colp coln vb_out run_output vdd 0        rigel_output_stage
-xbalun  colp coln rfout vcc 0                              rigel_balun
+xbias   iref run_bias vb_in vb_tail vb_out vdd_header vdd 0 loop loop rigel_bias
+xmatch  rfin_p rfin_n inp inn vb_in 0                                 rigel_input_match
+xdriver inp inn drvp drvn vb_tail vdd_driver 0                        rigel_driver
+xoutput drvp drvn colp coln vb_out run_output vdd 0                   rigel_output_stage
+xbalun  colp coln rfout vcc 0                                         rigel_balun
 rpad    rfout 0 50
 
-xwire_inp  inp    0 cparasitic c=10f
-xwire_inn  inn    0 cparasitic c=10f
-xwire_drvp drvp   0 cparasitic c=15f
-xwire_drvn drvn   0 cparasitic c=15f
-xwire_colp colp   0 cparasitic c=30f
-xwire_coln coln   0 cparasitic c=30f
-xwire_bias vb_out 0 cparasitic c=20f
+xwire_inp  inp        0 cparasitic c=10f
+xwire_inn  inn        0 cparasitic c=10f
+xwire_drvp drvp       0 cparasitic c=15f
+xwire_drvn drvn       0 cparasitic c=15f
+xwire_colp colp       0 cparasitic c=30f
+xwire_coln coln       0 cparasitic c=30f
+xwire_bias vb_out     0 cparasitic c=20f
+xwire_rail vdd_driver 0 cparasitic c=30f
 
-* Driver supply alone, for its current
-vidd_driver vdd vdd_driver 0
+* Driver supply alone, for its current, after the rail header
+vidd_driver vdd_header vdd_driver 0
 
 * ------------------------------------------------------------------------------
 *  Small signal, swept tone
@@ -49,11 +50,12 @@ vidd_driver vdd vdd_driver 0
 * 2 dB past the driver's own 1 dB point at tt, where the headroom of the pair
 * and the tails is read.
 .control
-save rfin_p rfin_n drvp drvn vidd_driver#branch
+save rfin_p rfin_n drvp drvn vdd vdd_header vidd_driver#branch
 
 op
 let idd_driver_ma = 1000*i(vidd_driver)
-print idd_driver_ma
+let rail_drop_mv  = 1000*(v(vdd) - v(vdd_header))
+print idd_driver_ma rail_drop_mv
 
 ac lin 1 2.45g 2.45g
 let vin            = v(rfin_p) - v(rfin_n)

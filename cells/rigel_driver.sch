@@ -65,6 +65,14 @@ headroom for the swing at 1.4 V} 445 455 0 0 0.2 0.2 {}
 C {lab_pin.sym} 700 470 0 0 {name=l36 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 700 530 0 0 {name=l37 sig_type=std_logic lab=outp}
 C {sg13g2_pr/rppd.sym} 700 500 0 0 {name=R3 w=2e-6 l=1.66e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 470 0 0 {name=l46 sig_type=std_logic lab=emit_p}
+C {lab_pin.sym} 1000 530 0 0 {name=l47 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/rppd.sym} 1000 500 0 0 {name=R4 w=0.5e-6 l=96e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {50 kohm: DC path for each
+emitter in power-down} 1045 455 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1200 470 0 0 {name=l48 sig_type=std_logic lab=emit_n}
+C {lab_pin.sym} 1200 530 0 0 {name=l49 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/rppd.sym} 1200 500 0 0 {name=R5 w=0.5e-6 l=96e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 T {Wire loads} 0 620 0 0 0.3 0.3 {}
 C {lab_pin.sym} 100 690 0 0 {name=l38 sig_type=std_logic lab=emit_p}
 C {lab_pin.sym} 100 750 0 0 {name=l39 sig_type=std_logic lab=gnd}

@@ -43,7 +43,7 @@ finding and what that run showed, all on the schematic.
      - Cold corners: the mirror's reference device sees 2 Vbe, 1.62 to 1.73 V, from collector to emitter
      - blocks vce_peak
      - sg13_hv NMOS cascode between the iref pin and the reference collector, gate on vdd
-     - power and transitions benches judge every npn13G2, bias devices included. Ran at all four corners: the reference device peaks at 1.03 V at fast_cold in the transitions run. The row misses at fast_cold through the output pair, not the bias devices
+     - power and transitions benches judge every npn13G2, bias devices included. Ran at all four corners: the reference device peaks at 1.05 V at fast_cold in the transitions run. The row misses at fast_cold through the output pair, not the bias devices
    * - R5
      - fast_cold, vcc 0.9 V: the knee is only 0.12 to 0.17 V, so a knee-limited stage peaks at 1.62 to 1.66 V
      - blocks vce_peak
@@ -53,17 +53,17 @@ finding and what that run showed, all on the schematic.
      - fast_cold at P1dB drive, en falling or a 20 ns en glitch: a clamp that cuts the stage in 0.1 ns kicks the collectors 0.5 to 0.7 V above vcc
      - breaks the 1.6 V rule unseen
      - The hold clamps' gate inverters ramp over about 5 ns, and the power-down switches turn on later still
-     - transitions bench, row transition_vce (peak Vce of every npn13G2 at most 1.6 V, en falling at four RF phases and a 20 ns glitch). Ran at all four corners: 1.504 V at tt, where each en fall adds under 2 mV over the steady swing. 1.823 V at fast_cold, a listed miss
+     - transitions bench, row transition_vce (peak Vce of every npn13G2 at most 1.6 V, en falling at four RF phases and a 20 ns glitch). Ran at all four corners: 1.505 V at tt, where each en fall adds under 2 mV over the steady swing. 1.826 V at fast_cold, the output pair's steady swing, a listed miss. In a whole-macro transient at fast_cold the hold clamps stop the output stage's vcc current 5.2 ns after en falls, the driver's header opens at 14 ns and the bias switches close at 42 ns. The current falls from 90 to 10 % in 1.3 ns, under the 2 ns asked for
    * - R7
      - slow_cold during hold: the follower feeds both ballast resistors into the hold clamps and, without a cascode, the reference reaches 1.62 V
      - breaks the 1.6 V rule unseen
      - Covered by the cascode of R4. The hold current is counted in the bias budget
-     - transitions and system benches through hold. Ran at all four corners through hold and release: the bias devices peak at 1.50 V at tt. At fast_cold the follower sits at the full 1.6 V of vdd in power-down, a listed case
+     - transitions and system benches through hold. Ran at all four corners and at slow_cold with vdd at 1.6 V, through hold and release: the bias devices peak at 1.28 V (Q4 at its vb_in level), and the follower, whose collector is now switched, at 0.91 V
    * - R8
      - vlogic at 0 with vdd and vcc up: logic-driven switch gates sit at 0 V, so every clamp opens and the macro amplifies any drive
      - system hazard
      - Active-high run signals. Every switch gate is driven from vdd by an sg13_hv inverter, so the switches clamp whenever run is 0 or vlogic is absent
-     - powerdown bench with vlogic at 0, row powerdown_no_logic. The Icarus case (en high at start, unknown flip-flops) belongs to the sequencer's own bench, which is not built yet. Ran at all four corners at 85 C and the top RF supplies: 0.6 nA at tt with vlogic at 0, 1.5 nA at most
+     - powerdown bench with vlogic at 0, row powerdown_no_logic. The Icarus case (en high at start, unknown flip-flops) belongs to the sequencer's own bench, which is not built yet. Ran at all four corners at 85 C and the top RF supplies: 9.2 nA at tt with vlogic at 0, 33 nA at most (fast_cold), mostly the leakage of the driver's header
    * - R9
      - Any corner with a real vcc feed: a 1 nH bond wire with a 10 pF bypass detunes the shunt branch, and 5 pF resonates at 2.25 GHz
      - degrades margin

@@ -7,8 +7,9 @@ Design failures
 
 Each failure below was met in simulation while the first whole circuit was
 built at the typical corner. The run that showed it is named where it is a
-bench of the project; the others were scratch runs of a single block. Every
-figure here comes from the schematic.
+bench of the project; the others were scratch runs of a single block, or of the
+whole macro through wake and power-down without drive. Every figure here comes
+from the schematic.
 
 1 Bias and output stage
 -----------------------
@@ -54,6 +55,33 @@ figure here comes from the schematic.
    * - Slow_hot P1dB 4.7 dBm with a quiescent of 8 mA
      - The class-AB gain expansion carries P1dB at slow_hot, and a higher quiescent removes it
      - Quiescent lowered to about 4.5 mA from vcc
+   * - Driver pair and bias follower at the full 1.600 V of vdd in power-down, and the driver pair at 1.631 V in the bias start-up (transitions bench, fast_cold)
+     - Both collectors hung on vdd through their loads while the bases sat at ground. The driver's emitters had no DC path, so they kept the -31 mV that the falling bases had coupled into them
+     - PMOS headers on the driver rail (vdd_driver) and on the follower's collector, each with a keeper to ground, and 50 kohm from each driver emitter to ground
+   * - Driver pair at 1.600 V as its header closed, 165 ns after run_bias (whole-macro transient without drive, fast_cold)
+     - A fixed RC delay on pd_n closed the header while vb_in was still at ground, because the follower started in saturation with its own header open
+     - The follower's header was closed by vb_tail through a sense NMOS, so the follower conducted once its emitter was up
+   * - Driver header off only 30 ns after run_bias fell, after the bias switches, and vdd_driver lifted to 1.633 V by the header's own gate charge (same transient, fast_cold)
+     - The delay chain took pd_n, which R7 loads, and a 40 um gate driver moved the 6 pF header gate at once
+     - The chain takes run_bias through its own inverter, and a 10 um gate driver opens the headers over about 15 ns
+   * - Driver pair at 1.592 V. A 200 kohm and 1.5 pF delay closed the header 165 ns after run_bias at fast_cold, before vb_in was up, but 295 ns after it at slow_cold (same transient)
+     - The RC delay spreads with the passive corners, and the slow fall of pd held the bias back
+     - M5 discharges C5 directly, so the bias starts 7 to 23 ns after run_bias, and C10 is charged by a PMOS on p_gate (M28), so the delay runs only while the mirror does
+   * - Driver rail up 374 ns after run_bias at slow_cold, 1 ns before run_output (same transient)
+     - M28 of 2 um into 1.5 pF
+     - M28 of 4 um into 1 pF
+   * - Q3 at 1.601 V in power-down at ff, 85 C and 1.6 V, a crossing outside the four corners (same transient)
+     - p_gate floats to within a few mV of vdd through the diode-connected M2 while Q3's emitter is at ground
+     - NMOS switch M29 between p_gate and Q3, open in power-down, with keeper M30. Q3 then peaks at 1.25 V, during the wake
+   * - Transitions bench stopped with a time step too small in the follower, at 1.615 us at slow_cold with vdd at 1.6 V and at 2.333 us at fast_cold
+     - M7 clamped vb_tail before M6 had pulled iref down, so the follower drove its own emitter switch and, once its header opened, saturated hard into a 1 um by 0.45 um keeper at -40 C
+     - M7 and both collector keepers made 1 um by 4 um, so iref falls first
+   * - No operating point in the powerdown bench at fast_cold, 85 C and 1.6 V, with vlogic at 0 and later at 1.32 V
+     - The solver failed in the follower's self-heating node while the follower's header could be closed by the vb_tail sense. A scratch sweep of the same deck failed at 3 of 22 temperatures from 60 to 100 C
+     - Both headers took the one gate rail_off, timed by the mirror. The same sweep, and a vdd sweep from 1.50 to 1.64 V, then converged at every point with vlogic at 0 and at 1.32 V
+   * - Time step too small in the follower during the wake, at 0.552 us in the system bench at tt and at 4.02 us in the transitions bench at slow_cold
+     - Timed by the mirror, the follower's header stayed open through the whole bias start, so the follower ran in deep saturation (base 1.70 V, emitter 0.80 V, collector 0.81 V at tt)
+     - The follower's header has its own delay from pd (160 kohm and 1 pF, squared by an inverter). It closes about 0.1 us after the bias wakes, while iref charges, and opens with the bias switches. The operating-point sweeps converge at every point at ff, tt and ss, with vlogic at 0 and at 1.32 V
 
 2 Input match and driver
 ------------------------

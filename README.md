@@ -74,16 +74,16 @@ Each analog block is an xschem leaf schematic in `cells/`, with the reason for e
 
 | Block | Source | Contents |
 |---|---|---|
-| bias | cells/rigel_bias.sch | npn13G2 mirror fed from iref through an sg13_hv NMOS cascode, emitter-follower buffer, vb_in and vb_tail for the driver, a 0.49 mA current on vb_out for the output stage, damped on-chip vdd bypass, sg13_hv power-down switches with their gate inverters on vdd |
+| bias | cells/rigel_bias.sch | npn13G2 mirror fed from iref through an sg13_hv NMOS cascode, emitter-follower buffer, vb_in and vb_tail for the driver, a 0.49 mA current on vb_out for the output stage, damped on-chip vdd bypass, sg13_hv power-down switches with their gate inverters on vdd, sg13_hv PMOS headers that switch the driver rail (vdd_driver) and the follower's collector |
 | input match | cells/rigel_input_match.sch | series cap_cmim, shunt inductor, rppd base feeds from vb_in |
-| driver | cells/rigel_driver.sch | npn13G2 pair on split tails with rppd degeneration between the emitters, rppd loads |
+| driver | cells/rigel_driver.sch | npn13G2 pair on split tails with rppd degeneration between the emitters, rppd loads on vdd_driver, 50 kΩ from each emitter to ground |
 | output stage | cells/rigel_output_stage.sch | class-AB npn13G2 common-emitter pair, coupling cap_cmim, a diode-connected npn13G2 fed from vb_out that mirrors into the bases through 700 Ω rppd feeds, hold clamps at the bases with slowed gate inverters |
 | balun | cells/rigel_balun.sch | lattice whose shunt inductor is centre-tapped across the collectors with its tap on vcc, DC block, damped vcc bypass |
 | inductors | spice/rigel_inductor.spice | lumped models with Q = 10 at 2.45 GHz and a separate metal DC resistance, plain and centre-tapped |
 | sequencer | rtl/rigel_sequencer.sv, spice/rigel_sequencer_cosim.spice | enable synchroniser and release counter, run in ngspice's d_cosim with the kit's buffer cells on vlogic |
 | top | spice/rigel_drive.spice | rigel_core (the analog chain) and rigel_drive (the macro) |
 
-The sequencer synchronises a rising en in two flip-flops, raises run_bias on the third clock edge, and raises run_output and ready six clock cycles later. A falling en clears every output at once, since en is the asynchronous reset. The hold clamps' gate inverters ramp over about 5 ns, and the power-down switches' inverters are slower still, so the output stage turns off before the driver and bias collapse.
+The sequencer synchronises a rising en in two flip-flops, raises run_bias on the third clock edge, and raises run_output and ready six clock cycles later. A falling en clears every output at once, since en is the asynchronous reset. The hold clamps' gate inverters ramp over about 5 ns. The driver's header then opens its rail, and only after it do the power-down switches pull the bias to ground, while the follower's header opens with them. The output stage therefore turns off before the driver and bias collapse, and no collector stands at vdd while its emitter is at ground. On wake the switches release the bias within about 25 ns. The follower's header closes about 0.1 µs later, while iref charges, and the driver's header closes once a mirror of the bias current has charged its delay capacitor, well before run_output.
 
 The drawn core will be the output stage with its bias (rigel_output_stage and rigel_bias), laid out by a Magic Tcl script with common-centroid halves; the inductors stay outside it as models. Once it is drawn, its layout key is set in `signoff/rigel_drive.toml` itself, so that the sparam and power benches simulate the extracted core at every corner and the gain, P1dB, PAE and peak Vce rows are judged on the extraction, not on the schematic.
 
