@@ -58,12 +58,12 @@ finding and what that run showed, all on the schematic.
      - slow_cold during hold: the follower feeds both ballast resistors into the hold clamps and, without a cascode, the reference reaches 1.62 V
      - breaks the 1.6 V rule unseen
      - Covered by the cascode of R4. The hold current is counted in the bias budget
-     - transitions and system benches through hold. Ran at all four corners through hold and release: the bias devices peak at 1.50 V at tt. At fast_cold the follower sits at the full 1.6 V of vdd in power-down, a listed case
+     - transitions and system benches through hold. Ran at all four corners and at slow_cold with vdd at 1.6 V, through hold and release: the bias devices peak at 1.28 V (Q4 at its vb_in level), and the follower, whose collector is now switched, at 0.91 V
    * - R8
      - vlogic at 0 with vdd and vcc up: logic-driven switch gates sit at 0 V, so every clamp opens and the macro amplifies any drive
      - system hazard
      - Active-high run signals. Every switch gate is driven from vdd by an sg13_hv inverter, so the switches clamp whenever run is 0 or vlogic is absent
-     - powerdown bench with vlogic at 0, row powerdown_no_logic. The Icarus case (en high at start, unknown flip-flops) belongs to the sequencer's own bench, which is not built yet. Ran at all four corners at 85 C and the top RF supplies: 0.6 nA at tt with vlogic at 0, 1.5 nA at most
+     - powerdown bench with vlogic at 0, row powerdown_no_logic. The Icarus case (en high at start, unknown flip-flops) belongs to the sequencer's own bench, which is not built yet. Ran at all four corners at 85 C and the top RF supplies: 9.2 nA at tt with vlogic at 0, 33 nA at most (fast_cold), mostly the leakage of the driver's header
    * - R9
      - Any corner with a real vcc feed: a 1 nH bond wire with a 10 pF bypass detunes the shunt branch, and 5 pF resonates at 2.25 GHz
      - degrades margin
