@@ -115,3 +115,13 @@ C {lab_pin.sym} 380 -140 1 1 {name=l14 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/cap_cpara.sym} 540 -90 0 0 {name=CW4 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 540 -60 1 1 {name=l15 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 480 -120 0 0 {name=l16 sig_type=std_logic lab=outn}
+T {50 kohm, DC path for
+each emitter in power-down} -770 75 0 0 0.2 0.2 {}
+N -340 40 -340 70 {}
+N -340 70 -440 70 {}
+N 340 40 340 70 {}
+N 340 70 440 70 {}
+C {sg13g2_pr/rppd.sym} -440 100 0 1 {name=R4 w=0.5e-6 l=96e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -440 130 1 1 {name=l17 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/rppd.sym} 440 100 0 0 {name=R5 w=0.5e-6 l=96e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 440 130 1 1 {name=l18 sig_type=std_logic lab=gnd}
