@@ -6,16 +6,17 @@ SHELL    := bash
 PYTHON   ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG   := signoff/rigel_drive.toml
+CONFIGS  := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 
 export XSCHEM_USER_LIBRARY_PATH := $(CURDIR)/cells
 
 CELLS    := rigel_bias rigel_input_match rigel_driver rigel_output_stage rigel_balun
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-BENCHES  := sparam power balun inductor system transitions powerdown quiescent bias_loop driver
+BENCHES  := sparam power balun inductor system transitions powerdown quiescent bias_loop driver tail_step
 
 PROBES   := build/probes/power.spice build/probes/transitions.spice
 
-.PHONY: all netlists rtl probes results check clean
+.PHONY: all netlists rtl probes results check crossings clean
 
 all: results
 
@@ -74,14 +75,31 @@ results: netlists rtl probes
 	    status=$$?; cat build/results/spec/table.md; exit $$status
 
 # ------------------------------------------------------------------------------
+#  Crossings outside CI
+# ------------------------------------------------------------------------------
+# Each block's shortest bench once at every crossing corner, one corner a job
+# (make -j4 crossings). The figures land in build/crossings/CORNER/spec.
+
+CROSSING_CONFIG  := crossings/rigel_crossings.toml
+CROSSING_CORNERS := slow_cold_top fast_hot_low fast_slowpassive_cold slow_fastpassive_hot
+CROSSING_BENCHES := inductor balun bias_loop driver sparam power tail_step transitions powerdown quiescent
+
+crossings: $(CROSSING_CORNERS:%=build/crossings/%.log)
+
+# A missed row still leaves its log; the record keeps failures too
+build/crossings/%.log: netlists rtl probes layout
+	@mkdir -p $(@D)
+	-signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner $* --samples 0 --out build/crossings/$* > $@ 2>&1
+	@grep -h "^row" $@ || { echo "no rows in $@"; exit 1; }
+
+# ------------------------------------------------------------------------------
 #  Test command
 # ------------------------------------------------------------------------------
 
-check: netlists rtl probes
+check: netlists rtl probes layout
 	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG)
-	@echo "Pending items (signoff/pending):"
-	@cat signoff/pending
+	@status=0; for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || status=1; done; \
+	    echo "Pending items (signoff/pending):"; cat signoff/pending; exit $$status
 
 clean:
 	rm -rf build

@@ -16,6 +16,7 @@ SOURCE_OHMS = 50.0
 LOAD_OHMS = 50.0
 INPUT_OHMS = 2 * SOURCE_OHMS
 SMALL_SIGNAL_LEVELS = 2
+OVERDRIVE_DB = 3.0
 
 
 def say(name, value, unit_digits=4):
@@ -143,6 +144,7 @@ def power(folder):
     say("pin_1db_dbm", level_in)
     say("pae_pct", measure.efficiency_pct(level_out, level_in, there("supply_w")))
     say("vce_peak_v", there("vce_peak_v"))
+    say("vce_over_v", measure.at_level(levels, [row["vce_peak_v"] for row in rows], level_in + OVERDRIVE_DB))
     say("hd3_dbc", there("hd3_dbc"))
     say("vcc_ma", there("vcc_ma"))
     for side in ("colp", "coln"):

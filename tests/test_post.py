@@ -198,6 +198,18 @@ def test_power_known_trough_and_symmetry(tmp_path, capsys, colp, coln):
     assert float(printed["coln_dc_v"]) == pytest.approx(coln[0], abs=1e-4)
 
 
+def test_power_vce_three_db_past_compression(tmp_path, capsys):
+    """Collector swing that grows with drive, so the overdrive figure lies 3 dB up the sweep, not at P1dB."""
+    (tmp_path / "run.sp").write_text(POWER_DECK)
+    for level in (-30, -25, -20, -15, -10, -8, -6, -4, -2, 0):
+        swing = 0.3 + 0.01 * (level + 30)
+        write_raw(tmp_path / f"power_{level}.raw", power_level(level, {"colp": (0.85, swing, 0.0), "coln": (0.85, swing, 0.0)}))
+    post.power(tmp_path)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
+    assert float(printed["vce_peak_v"]) == pytest.approx(0.85 + 0.3 + 0.01 * 22, abs=2e-3)
+    assert float(printed["vce_over_v"]) == pytest.approx(0.85 + 0.3 + 0.01 * 25, abs=2e-3)
+
+
 def test_power_fails_on_missing_collector(tmp_path):
     (tmp_path / "run.sp").write_text(POWER_DECK)
     for level in (-30, -25, -20, -15, -10, -8, -6, -4, -2, 0):
