@@ -53,13 +53,13 @@ KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 MAGICRC      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: layout
-layout: build/layout/rigel_devices.gds build/layout/rigel_output_stage.gds
+layout: build/layout/rigel_devices.gds build/layout/rigel_output_stage.gds build/layout/rigel_bias.gds
 
 build/layout/rigel_devices.gds: layout/devices.py
 	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r $<
 
 # Magic reads a stale .mag in the working folder before the GDS, so none may exist
-build/layout/rigel_output_stage.gds: layout/rigel_output_stage.tcl layout/paint.tcl build/layout/rigel_devices.gds
+build/layout/rigel_%.gds: layout/rigel_%.tcl layout/paint.tcl build/layout/rigel_devices.gds
 	@if ls *.mag >/dev/null 2>&1; then echo "stray .mag files in $(CURDIR)"; exit 1; fi
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null

@@ -28,6 +28,20 @@ DEVICES = [
     ("cmim_30",           "cmim",     {"w": "30u",  "l": "30u"}),
     ("cmim_20",           "cmim",     {"w": "20u",  "l": "20u"}),
     ("cmim_8",            "cmim",     {"w": "8u",   "l": "8u"}),
+
+    # rigel_bias
+    ("npn13g2_nx2",       "npn13G2",  {"Nx": 2}),
+    ("rppd_w0p5_l1",      "rppd",     {"w": "0.5u", "l": "1u",    "b": "0"}),
+    ("rppd_w0p5_l1p8",    "rppd",     {"w": "0.5u", "l": "1.8u",  "b": "0"}),
+    ("rppd_w11p5_l0p5",   "rppd",     {"w": "11.5u", "l": "0.5u", "b": "0"}),
+    ("rppd_w0p5_l19_s2",     "rppd",  {"w": "0.5u", "l": "19u",    "b": "0", "NumberOfSegments": 2}),
+    ("rppd_w0p5_l20p65_s2",  "rppd",  {"w": "0.5u", "l": "20.65u", "b": "0", "NumberOfSegments": 2}),
+    ("rppd_w0p5_l17_s6",     "rppd",  {"w": "0.5u", "l": "17u",    "b": "0", "NumberOfSegments": 6}),
+    ("rppd_w0p5_l12p5_s4",   "rppd",  {"w": "0.5u", "l": "12.5u",  "b": "0", "NumberOfSegments": 4}),
+    ("rppd_w0p5_l15p35_s20", "rppd",  {"w": "0.5u", "l": "15.35u", "b": "0", "NumberOfSegments": 20}),
+    ("cmim_62",           "cmim",     {"w": "62u",  "l": "62u"}),
+    ("cmim_58",           "cmim",     {"w": "58u",  "l": "58u"}),
+    ("cmim_26",           "cmim",     {"w": "26u",  "l": "26u"}),
 ]
 
 # ------------------------------------------------------------------------------
