@@ -21,17 +21,18 @@ load rigel_bias -silent
 # channel on metal5 risers.
 
 set width   250.0
-set top     288.0
+set top     258.2
 
-set row_n   218.0
-set row_p   244.5
-set row_q   269.5
+set row_n   210.1
+set row_p   223.4
+set row_q   238.6
+set res_y   236.5
 
 # channel: bottom and top of its track band
 array set channel {
-    ch0 {200.0 213.8}
-    ch1 {222.3 239.6}
-    ch2 {249.2 264.8}
+    ch0 {200.0 206.5}
+    ch1 {213.8 219.5}
+    ch2 {227.5 235.0}
 }
 set pitch 0.9
 
@@ -282,14 +283,14 @@ for {set bar 0} {$bar < 8} {incr bar} {
     set x1 [expr {4.3 + 4.8 * $bar}]
     set x2 [expr {$x1 + 3.4}]
     if {$bar % 2 == 0} {
-        rect metal4 $x1 128.6 $x2 [expr {$header_top - 0.6}]
+        rect metal4 $x1 127.6 $x2 [expr {$header_top - 0.6}]
     } else {
         rect metal4 $x1 [expr {$header_y + 0.6}] $x2 199.5
     }
 }
 
 # vdd from the bypass straps, down to the source bars
-rect metal4 4.0 128.6 42.0 130.6
+rect metal4 4.0 127.6 42.0 130.6
 via via4 27.0 129.3 35.0 130.3
 via via5 27.0 129.3 35.0 130.3
 rect metal6 26.0 126.0 36.0 131.0
@@ -328,9 +329,9 @@ via via4 [expr {[lindex $gnd_trunk 0] + 0.3}] 131.6 [expr {[lindex $gnd_trunk 1]
 
 # iref and run_bias enter at the bottom on metal2
 reach iref     ch0 44.3 0.0 metal2
-reach run_bias ch0 45.3 0.0 metal2
+reach run_bias ch0 144.6 0.0 metal2
 pin iref     metal2 44.2 0.0 44.4 1.0
-pin run_bias metal2 45.2 0.0 45.4 1.0
+pin run_bias metal2 144.5 0.0 144.7 1.0
 
 # ------------------------------------------------------------------------------
 #  NMOS row
@@ -393,23 +394,23 @@ mos m16 $p 5 0.45 2 195.0 $row_p {vdd rail_off vdd}     rail_d         vdd ch2 c
 # The reference Q2 sits between the follower Q1 and Q3, with room on both
 # sides for more units.
 
-resistor rppd_w0p5_l19_s2     4.0 266.0 19    {vb_tail 0 bottom gnd 1 bottom}
-resistor rppd_w0p5_l1         9.0 266.0 1     {vb_tail 0 bottom loop_b 0 top}
+resistor rppd_w0p5_l19_s2     4.0 $res_y 19    {vb_tail 0 bottom gnd 1 bottom}
+resistor rppd_w0p5_l1         9.0 $res_y 1     {vb_tail 0 bottom loop_b 0 top}
 npn 1 16.0 $row_q vs_b gnd vb_in ch2
-resistor rppd_w0p5_l20p65_s2 22.0 266.0 20.65 {vb_in 0 bottom vs_b 1 bottom}
-resistor rppd_w0p5_l17_s6    27.0 266.0 17    {vs_b 0 bottom gnd 5 bottom}
+resistor rppd_w0p5_l20p65_s2 22.0 $res_y 20.65 {vb_in 0 bottom vs_b 1 bottom}
+resistor rppd_w0p5_l17_s6    27.0 $res_y 17    {vs_b 0 bottom gnd 5 bottom}
 
-place cmim_20 41.0 266.0
-reach vb_in ch2 45.0 [expr {266.0 + 20 - 0.55 - 1.5}] metal6
-reach gnd   ch2 57.0 266.0 metal5
+place cmim_20 41.0 $res_y
+reach vb_in ch2 45.0 [expr {$res_y + 20 - 0.55 - 1.5}] metal6
+reach gnd   ch2 57.0 $res_y metal5
 
 npn 2 68.0 $row_q iref loop_a vdd_follower top
 npn 1 78.0 $row_q vb_tail gnd ref_c ch2
 npn 1 86.0 $row_q vb_tail q3_e q3_c ch2
-resistor rppd_w0p5_l1p8      92.0 266.0 1.8   {gnd 0 bottom q3_e 0 top}
+resistor rppd_w0p5_l1p8      92.0 $res_y 1.8   {gnd 0 bottom q3_e 0 top}
 
-resistor rppd_w0p5_l12p5_s4   180.0 266.0 12.5  {pd_charge 0 bottom pd 3 bottom}
-resistor rppd_w0p5_l15p35_s20 190.0 266.0 15.35 {follower_charge 0 bottom follower_delay 19 bottom}
+resistor rppd_w0p5_l12p5_s4   180.0 $res_y 12.5  {pd_charge 0 bottom pd 3 bottom}
+resistor rppd_w0p5_l15p35_s20 190.0 $res_y 15.35 {follower_charge 0 bottom follower_delay 19 bottom}
 
 # ------------------------------------------------------------------------------
 #  Risers, pins and trunk joints
@@ -506,7 +507,9 @@ foreach ch {ch0 ch1 ch2} {
         rect metal4 [expr {$x1 - 0.3}] [expr {$y - 0.2}] [expr {$x2 + 0.3}] [expr {$y + 0.2}]
     }
     set used [expr {$y1 + 0.4 + ([llength $ends] - 1) * $pitch}]
-    puts "TRACKS $ch [llength $ends] top [format %.2f $used] of $y2"
+    if {$used > $y2} {
+        error "channel $ch needs [llength $ends] tracks, up to $used"
+    }
 }
 
 # ------------------------------------------------------------------------------
