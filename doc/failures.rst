@@ -230,3 +230,30 @@ C-only extraction.
    * - base_n 10 fF above base_p
      - Only the base_n fingers crossed the other base bus, and the row tap ran beside base_n
      - Fingers of both sides run through both buses, and the tap moved under the tail bus, 73.7 fF against 70.7 fF
+
+The failures of rigel_bias below were found in the same way on a
+configuration that holds rigel_bias, except the first, which the layout
+script's own spacing check reports before any DRC run.
+
+.. list-table:: Failures in the layout of rigel_bias
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Metal3 clashes between follower_off and run_bias at M32, and between vs_b and gnd at Q4
+     - A gate's landing on its track sat under a drain stub of the row below, and Q4's base and emitter stubs shared one x
+     - M4 moved 1 um left, and every npn base is taken 0.6 um left of the emitter stub
+   * - M2.b, 85 errors along the joined gates of M1, M6, M16, M20 and the mirror
+     - A strip through the gate pads passes 0.1 um from the finger ends, which stop only 0.03 um short of the channel on fingers of 5 um and less
+     - Every pad is extended 0.5 um outwards and the strip joins them there
+   * - M2.b, 12 notches at M20
+     - Its 0.4 um gates have 0.26 um pads, wider than the 0.23 um extensions
+     - Extensions as wide as the pads
+   * - TM1.a, 15 errors where the top plates of C1, C2, C5, C10 and C15 reach their tracks
+     - The topmetal1 strap ended at the track, so the 1.32 um landing of the TopVia1 stood out as a narrow tab
+     - Straps run 0.9 um past the track
+   * - LVS with 32 nets against 31, and an n-well net of its own under the header M18
+     - The guard rings of the five header rows were tied to nothing
+     - Each ring is tied to its row's source strap at the right end
+   * - 10.9 fF between iref and run_bias
+     - Both entered on metal2 lines 1 um apart over 200 um
+     - run_bias enters at x = 144.5 um, below its own gates, and Magic extracts no coupling between the two
