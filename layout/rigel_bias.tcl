@@ -36,8 +36,8 @@ array set channel {
 }
 set pitch 0.9
 
-# Supply trunks at the right edge: gnd on metal4, vdd on topmetal1
-set gnd_trunk {245.0 250.0}
+# Supply trunks on the right edge, gnd on metal4 and vdd on topmetal1
+set gnd_trunk [list [expr {$width - 5.0}] $width]
 set vdd_trunk {232.0 244.0}
 set vdd_drop  238.0
 
@@ -49,8 +49,8 @@ set extents {}
 #  Routing procs
 # ------------------------------------------------------------------------------
 
-# A terminal at (x, y) reaches its net's track in a channel on metal2,
-# metal3 or topmetal1
+# A terminal at (x, y) reaches its net's track in a channel, or the top edge,
+# on metal2, metal3, metal5 or topmetal1
 proc reach {net ch x y layer} {
     global stubs
     lappend stubs [list $net $ch $x $y $layer]
@@ -86,10 +86,6 @@ proc mos {name type w l nf cx cy nets gate body up down} {
         full_metal 1 viasrc 100 viadrn 100 viagate 100
     select cell $name
     lassign [box values] x1 y1 x2 y2
-    set x1 [expr {[string trimright $x1 um]}]
-    set y1 [expr {[string trimright $y1 um]}]
-    set x2 [expr {[string trimright $x2 um]}]
-    set y2 [expr {[string trimright $y2 um]}]
     move to [um [expr {$cx - ($x2 - $x1) / 2}]] [um [expr {$cy - ($y2 - $y1) / 2}]]
     select clear
 
@@ -160,8 +156,9 @@ proc npn {nx cx cy base emitter collector emitter_ch} {
     reach $collector ch2 $x [expr {$cy + 1.4}] metal3
 }
 
-# rppd from the device table with its origin at (x, y); ends lists the net
-# and side of every free terminal: segment index and bottom or top
+# rppd from the device table with its origin at (x, y). ends gives the net,
+# segment and side of every free terminal, where a top end reaches the
+# channel below on metal3 and a pin end runs up to the top edge.
 proc resistor {cell x y length ends} {
     place $cell $x $y
     foreach {net segment side} $ends {
@@ -173,7 +170,7 @@ proc resistor {cell x y length ends} {
         } else {
             set ty [expr {$y + $length + 0.28}]
             small_via via1 $tx $ty
-            if {$net in {loop_b}} {
+            if {$side eq "pin"} {
                 reach $net top $tx $ty metal2
             } else {
                 rect metal2 [expr {$tx - 0.2}] [expr {$ty - 0.2}] [expr {$tx + 0.2}] [expr {$ty + 0.2}]
@@ -243,8 +240,8 @@ for {set row 0} {$row < $header_rows} {incr row} {
         topc 1 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100
     select cell m18_$row
     lassign [box values] x1 y1 x2 y2
-    set w [expr {[string trimright $x2 um] - [string trimright $x1 um]}]
-    set h [expr {[string trimright $y2 um] - [string trimright $y1 um]}]
+    set w [expr {$x2 - $x1}]
+    set h [expr {$y2 - $y1}]
     move to [um [expr {$header_x - $w / 2}]] [um [expr {$cy - $h / 2}]]
     select clear
 
@@ -257,12 +254,12 @@ for {set row 0} {$row < $header_rows} {incr row} {
         }
     }
     rect metal3 4.0 [expr {$cy + 0.4}] 42.8 [expr {$cy + 4.75}]
+    rect metal3 4.0 [expr {$cy - 4.75}] 42.0 [expr {$cy - 0.4}]
 
     # ring to the source strap
     rect metal1 42.15 [expr {$cy + 1.0}] 42.75 [expr {$cy + 3.0}]
     rect via1 42.35 [expr {$cy + 1.2}] 42.55 [expr {$cy + 2.8}]
     rect via2 42.35 [expr {$cy + 1.2}] 42.55 [expr {$cy + 2.8}]
-    rect metal3 4.0 [expr {$cy - 4.75}] 42.0 [expr {$cy - 0.4}]
 
     # gate pads joined at both ends and run out to the gate bar
     foreach side {-1 1} {
@@ -361,7 +358,7 @@ mos m19 $n 1 4    1 199.0 $row_n {vdd_driver gnd}              pd          gnd c
 #  PMOS row and the mirror M2, M3, M9
 # ------------------------------------------------------------------------------
 # The mirror is one row of 34 fingers on a common gate line. Every second
-# diffusion is a vdd source; the drains between them are shared out
+# diffusion is a vdd source, and the drains between them are shared out
 # symmetrically, with M2's single drain in the centre between M3's two and
 # M9's fourteen outside.
 
@@ -395,7 +392,7 @@ mos m16 $p 5 0.45 2 195.0 $row_p {vdd rail_off vdd}     rail_d         vdd ch2 c
 # sides for more units.
 
 resistor rppd_w0p5_l19_s2     4.0 $res_y 19    {vb_tail 0 bottom gnd 1 bottom}
-resistor rppd_w0p5_l1         9.0 $res_y 1     {vb_tail 0 bottom loop_b 0 top}
+resistor rppd_w0p5_l1         9.0 $res_y 1     {vb_tail 0 bottom loop_b 0 pin}
 npn 1 16.0 $row_q vs_b gnd vb_in ch2
 resistor rppd_w0p5_l20p65_s2 22.0 $res_y 20.65 {vb_in 0 bottom vs_b 1 bottom}
 resistor rppd_w0p5_l17_s6    27.0 $res_y 17    {vs_b 0 bottom gnd 5 bottom}
@@ -416,6 +413,7 @@ resistor rppd_w0p5_l15p35_s20 190.0 $res_y 15.35 {follower_charge 0 bottom follo
 #  Risers, pins and trunk joints
 # ------------------------------------------------------------------------------
 
+# Riser of every net that changes channel
 array set riser {
     iref            42.0
     vb_tail          3.0
@@ -615,8 +613,12 @@ foreach net {vb_tail vb_in} {
 # ------------------------------------------------------------------------------
 #  Spacing check of the routed shapes
 # ------------------------------------------------------------------------------
+# The stubs, landings and risers of different nets are checked against each
+# other before the GDS is written, so that a moved device that brings two
+# nets together stops the build here rather than in DRC.
 
 array set space {metal2 0.21 metal3 0.21 metal5 0.21 metal6 1.64}
+set clashes 0
 set count [llength $shapes]
 for {set i 0} {$i < $count} {incr i} {
     lassign [lindex $shapes $i] layer net ax1 ay1 ax2 ay2
@@ -627,9 +629,13 @@ for {set i 0} {$i < $count} {incr i} {
         }
         set gap $space($layer)
         if {$bx1 < $ax2 + $gap && $ax1 < $bx2 + $gap && $by1 < $ay2 + $gap && $ay1 < $by2 + $gap} {
-            puts "CLASH $layer $net $name at [format %.2f $ax1] [format %.2f $ay1]"
+            puts "clash on $layer between $net and $name at [format %.2f $ax1] [format %.2f $ay1]"
+            incr clashes
         }
     }
+}
+if {$clashes > 0} {
+    error "$clashes clashes between routed nets"
 }
 
 # ------------------------------------------------------------------------------
