@@ -325,8 +325,8 @@ rect metal5 46.4 131.5 [lindex $gnd_trunk 1] 132.5
 via via4 [expr {[lindex $gnd_trunk 0] + 0.3}] 131.6 [expr {[lindex $gnd_trunk 1] - 0.3}] 132.4
 
 # iref and run_bias enter at the bottom on metal2
-reach iref     ch0 44.3 0.0 metal2
-reach run_bias ch0 144.6 0.0 metal2
+reach iref     ch0 44.3 0.15 metal2
+reach run_bias ch0 144.6 0.15 metal2
 pin iref     metal2 44.2 0.0 44.4 1.0
 pin run_bias metal2 144.5 0.0 144.7 1.0
 
@@ -524,7 +524,7 @@ proc shape {layer net x1 y1 x2 y2} {
 foreach stub $stubs {
     lassign $stub net ch x y layer
     if {$ch eq "top"} {
-        set ty $top
+        set ty [expr {$top - 0.15}]
     } else {
         set ty $track_y($ch,$net)
     }
