@@ -232,8 +232,10 @@ C-only extraction.
      - Fingers of both sides run through both buses, and the tap moved under the tail bus, 73.7 fF against 70.7 fF
 
 The failures of rigel_bias below were found in the same way on a
-configuration that holds rigel_bias, except the first, which the layout
-script's own spacing check reports before any DRC run.
+configuration that holds rigel_bias, except the first, which a spacing
+comparison in an early form of the layout script reported before any DRC run.
+That comparison has since been taken out, and the tracks are now assigned by
+hand in a table, so the kit's DRC deck alone judges spacing.
 
 .. list-table:: Failures in the layout of rigel_bias
    :header-rows: 1

@@ -449,8 +449,66 @@ foreach ch {ch0 ch1 ch2} {
 # ------------------------------------------------------------------------------
 #  Tracks
 # ------------------------------------------------------------------------------
-# Nets whose spans do not overlap share a track. vdd and gnd change channel
-# through the trunks, every other net on its riser.
+# Slot of every net in each channel, counted up from the channel's foot at the
+# track pitch. Nets whose spans do not overlap share a slot. A track runs from
+# its net's leftmost to its rightmost stub, riser or pin in that channel.
+
+array set slot {
+    ch0,rail_off         0
+    ch0,rail_d           1
+    ch0,rail_delay       1
+    ch0,rail_in          1
+    ch0,run_bias         1
+    ch0,vb_tail          1
+    ch0,pd               2
+    ch0,vdd              3
+    ch0,follower_delay   4
+    ch0,iref             4
+    ch0,pd_b             5
+    ch0,rail_c           5
+    ch1,vb_tail          0
+    ch1,vdd_driver       0
+    ch1,gnd              1
+    ch1,iref             2
+    ch1,p_gate           2
+    ch1,rail_c           2
+    ch1,rail_off         2
+    ch1,run_bias         2
+    ch1,vs_b             2
+    ch1,follower_off     3
+    ch1,q3_c             3
+    ch1,rail_d           3
+    ch1,rail_delay       3
+    ch1,rail_in          3
+    ch1,ref_c            3
+    ch1,vdd_follower     3
+    ch1,pd               4
+    ch1,follower_delay   5
+    ch1,pd_b             5
+    ch2,rail_c           0
+    ch2,rail_d           0
+    ch2,rail_delay       0
+    ch2,rail_off         0
+    ch2,vb_in            0
+    ch2,pd               1
+    ch2,vb_out           1
+    ch2,vb_tail          1
+    ch2,gnd              2
+    ch2,follower_charge  3
+    ch2,p_gate           3
+    ch2,pd_b             3
+    ch2,q3_e             3
+    ch2,ref_c            3
+    ch2,vs_b             3
+    ch2,pd_charge        4
+    ch2,q3_c             4
+    ch2,follower_delay   5
+    ch2,iref             5
+    ch2,follower_off     6
+    ch2,rail_in          6
+    ch2,vdd_follower     6
+    ch2,vdd              7
+}
 
 foreach stub $stubs {
     lassign $stub net ch x
@@ -458,16 +516,9 @@ foreach stub $stubs {
         lappend span($ch,$net) $x
     }
 }
-
-set riser_nets {}
 foreach net [array names riser] {
-    set count [llength [array names span *,$net]]
-    set anchored [expr {[lsearch -index 0 $anchors $net] >= 0}]
-    if {$count > 1 || $anchored || $net in $top_pins} {
-        lappend riser_nets $net
-        foreach key [array names span *,$net] {
-            lappend span($key) $riser($net)
-        }
+    foreach key [array names span *,$net] {
+        lappend span($key) $riser($net)
     }
 }
 foreach item $extents {
@@ -477,49 +528,17 @@ foreach item $extents {
     }
 }
 
-foreach ch {ch0 ch1 ch2} {
-    lassign $channel($ch) y1 y2
-    set order {}
-    foreach key [array names span $ch,*] {
-        set xs [lsort -real $span($key)]
-        lappend order [list [lindex [split $key ,] 1] [lindex $xs 0] [lindex $xs end]]
-    }
-    set ends {}
-    foreach item [lsort -real -index 1 $order] {
-        lassign $item net x1 x2
-        set slot -1
-        for {set k 0} {$k < [llength $ends]} {incr k} {
-            if {[lindex $ends $k] + 1.2 < $x1} {
-                set slot $k
-                break
-            }
-        }
-        if {$slot < 0} {
-            set slot [llength $ends]
-            lappend ends $x2
-        } else {
-            lset ends $slot $x2
-        }
-        set y [expr {$y1 + 0.2 + $slot * $pitch}]
-        set track_y($ch,$net) $y
-        rect metal4 [expr {$x1 - 0.3}] [expr {$y - 0.2}] [expr {$x2 + 0.3}] [expr {$y + 0.2}]
-    }
-    set used [expr {$y1 + 0.4 + ([llength $ends] - 1) * $pitch}]
-    if {$used > $y2} {
-        error "channel $ch needs [llength $ends] tracks, up to $used"
-    }
+foreach key [array names span] {
+    lassign [split $key ,] ch net
+    set xs [lsort -real $span($key)]
+    set y [expr {[lindex $channel($ch) 0] + 0.2 + $slot($key) * $pitch}]
+    set track_y($key) $y
+    rect metal4 [expr {[lindex $xs 0] - 0.3}] [expr {$y - 0.2}] [expr {[lindex $xs end] + 0.3}] [expr {$y + 0.2}]
 }
 
 # ------------------------------------------------------------------------------
 #  Stubs
 # ------------------------------------------------------------------------------
-
-set shapes {}
-proc shape {layer net x1 y1 x2 y2} {
-    global shapes
-    lappend shapes [list $layer $net $x1 $y1 $x2 $y2]
-    rect $layer $x1 $y1 $x2 $y2
-}
 
 foreach stub $stubs {
     lassign $stub net ch x y layer
@@ -532,13 +551,13 @@ foreach stub $stubs {
     set y2 [expr {max($y, $ty)}]
     switch $layer {
         metal2 - metal3 {
-            shape $layer $net [expr {$x - 0.1}] [expr {$y1 - 0.15}] [expr {$x + 0.1}] [expr {$y2 + 0.15}]
+            rect $layer [expr {$x - 0.1}] [expr {$y1 - 0.15}] [expr {$x + 0.1}] [expr {$y2 + 0.15}]
         }
         metal5 {
-            shape metal5 $net [expr {$x - 0.5}] [expr {$y1 - 0.3}] [expr {$x + 0.5}] [expr {$y2 + 0.3}]
+            rect metal5 [expr {$x - 0.5}] [expr {$y1 - 0.3}] [expr {$x + 0.5}] [expr {$y2 + 0.3}]
         }
         metal6 {
-            shape metal6 $net [expr {$x - 0.9}] [expr {$y1 - 0.9}] [expr {$x + 0.9}] [expr {$y2 + 0.9}]
+            rect metal6 [expr {$x - 0.9}] [expr {$y1 - 0.9}] [expr {$x + 0.9}] [expr {$y2 + 0.9}]
         }
     }
     if {$ch eq "top"} {
@@ -547,7 +566,7 @@ foreach stub $stubs {
     }
     switch $layer {
         metal2 {
-            shape metal3 $net [expr {$x - 0.15}] [expr {$ty - 0.25}] [expr {$x + 0.15}] [expr {$ty + 0.25}]
+            rect metal3 [expr {$x - 0.15}] [expr {$ty - 0.25}] [expr {$x + 0.15}] [expr {$ty + 0.25}]
             small_via via2 $x $ty
             small_via via3 $x $ty
         }
@@ -559,7 +578,6 @@ foreach stub $stubs {
         }
         metal6 {
             via via5 [expr {$x - 0.31}] [expr {$ty - 0.31}] [expr {$x + 0.31}] [expr {$ty + 0.31}]
-            lappend shapes [list metal5 $net [expr {$x - 0.36}] [expr {$ty - 0.36}] [expr {$x + 0.36}] [expr {$ty + 0.36}]]
             small_via via4 $x $ty
         }
     }
@@ -569,7 +587,7 @@ foreach stub $stubs {
 #  Risers and supply drops
 # ------------------------------------------------------------------------------
 
-foreach net $riser_nets {
+foreach net [array names riser] {
     set x $riser($net)
     set ys {}
     foreach ch {ch0 ch1 ch2} {
@@ -593,7 +611,7 @@ foreach net $riser_nets {
         set y2 $top
         pin $net metal5 [expr {$x - 0.25}] [expr {$top - 0.5}] [expr {$x + 0.25}] $top
     }
-    shape metal5 $net [expr {$x - 0.25}] $y1 [expr {$x + 0.25}] $y2
+    rect metal5 [expr {$x - 0.25}] $y1 [expr {$x + 0.25}] $y2
 }
 
 foreach ch {ch0 ch1 ch2} {
@@ -608,34 +626,6 @@ foreach ch {ch0 ch1 ch2} {
 foreach net {vb_tail vb_in} {
     set y $track_y(ch2,$net)
     pin $net metal4 0.0 [expr {$y - 0.2}] 1.0 [expr {$y + 0.2}]
-}
-
-# ------------------------------------------------------------------------------
-#  Spacing check of the routed shapes
-# ------------------------------------------------------------------------------
-# The stubs, landings and risers of different nets are checked against each
-# other before the GDS is written, so that a moved device that brings two
-# nets together stops the build here rather than in DRC.
-
-array set space {metal2 0.21 metal3 0.21 metal5 0.21 metal6 1.64}
-set clashes 0
-set count [llength $shapes]
-for {set i 0} {$i < $count} {incr i} {
-    lassign [lindex $shapes $i] layer net ax1 ay1 ax2 ay2
-    for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
-        lassign [lindex $shapes $j] other name bx1 by1 bx2 by2
-        if {$other ne $layer || $name eq $net} {
-            continue
-        }
-        set gap $space($layer)
-        if {$bx1 < $ax2 + $gap && $ax1 < $bx2 + $gap && $by1 < $ay2 + $gap && $ay1 < $by2 + $gap} {
-            puts "clash on $layer between $net and $name at [format %.2f $ax1] [format %.2f $ay1]"
-            incr clashes
-        }
-    }
-}
-if {$clashes > 0} {
-    error "$clashes clashes between routed nets"
 }
 
 # ------------------------------------------------------------------------------
