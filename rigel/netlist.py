@@ -14,9 +14,9 @@ class NetlistError(ValueError):
 
 
 def logical_lines(text):
-    """Lines without comments, with continuations joined, in lower case."""
+    """Lines without comments, with continuations joined."""
     lines = []
-    for raw in text.lower().split("\n"):
+    for raw in text.split("\n"):
         line = re.sub(r"\s\$\s.*|;.*", "", raw).strip()
         if not line or line.startswith("*"):
             continue
@@ -41,10 +41,14 @@ def read(paths, root=".", skip=()):
         seen.add(path)
         if not path.is_file():
             raise NetlistError(f"{path} does not exist")
-        text = re.sub(r"\$root\b|\$\{root\}", str(Path(root).resolve()), path.read_text(errors="replace").lower())
+        text = re.sub(r"\$root\b|\$\{root\}", str(Path(root).resolve()), path.read_text(errors="replace"),
+                      flags=re.IGNORECASE)
         inside = None
         control = False
         for line in logical_lines(text):
+            # Include paths keep their case; SPICE itself is case-blind
+            if not line.lower().startswith(".inc"):
+                line = line.lower()
             words = [word for word in re.sub(r"\s*=\s*", "=", line).split() if word not in ("params:",)]
             first = words[0]
             if first == ".control":
@@ -53,7 +57,7 @@ def read(paths, root=".", skip=()):
                 control = False
             if control:
                 continue
-            if first.startswith(".inc"):
+            if first.lower().startswith(".inc"):
                 name = os.path.expandvars(words[1].strip("'\""))
                 other = path.parent / name if (path.parent / name).exists() else Path(name)
                 if "/libs.tech/" not in str(other) and "/libs.ref/" not in str(other):

@@ -78,3 +78,13 @@ def test_walker_fails_on_a_missing_include(tmp_path):
     deck.write_text("missing\n.include absent_cells.spice\n.end\n")
     with pytest.raises(netlist.NetlistError):
         netlist.read([deck])
+
+
+def test_walker_keeps_the_case_of_include_paths(tmp_path):
+    folder = tmp_path / "Mixed_Case"
+    folder.mkdir()
+    (folder / "Cells.spice").write_text((CASES / "hierarchy_cells.spice").read_text())
+    deck = folder / "deck.sp"
+    deck.write_text("deck\n.INCLUDE $ROOT/Cells.spice\nxtop out vdd 0 pair_top\n.end\n")
+    subcircuits, top = netlist.read([deck], root=folder)
+    assert len(netlist.collector_emitter_pairs(subcircuits, top)) == 3
