@@ -8,8 +8,6 @@ T {=============================================================================
  rigel_bias.sch  Follower-buffered npn13G2 mirror with switched rails
 ==============================================================================} -1500 -800 0 0 0.3 0.3 {}
 T {Reference and follower loop} -1460 -680 0 0 0.3 0.3 {}
-T {wire
-load} -1305 -150 0 0 0.2 0.2 {}
 T {5.8 pF
 dominant pole
 unity gain
@@ -18,8 +16,6 @@ T {W = 10u sinks iref
 at under 50 mV} -1190 100 0 0 0.2 0.2 {}
 T {W = 20u, Vgs near 0.85 V at
 100 uA keeps ref_c below 1.0 V} -1120 -320 0 0 0.2 0.2 {}
-T {wire
-load} -1120 0 0 1 0.2 0.2 {}
 T {Nx = 1 at 100 uA
 the unit of vb_tail} -1000 40 0 0 0.2 0.2 {}
 T {Nx = 2, about 60 uA
@@ -27,15 +23,12 @@ collector on the
 switched vdd_follower} -725 -345 0 0 0.2 0.2 {}
 T {0.6 kohm, vb_out 30 mV above
 vb_tail for base drop} -470 -95 0 0 0.2 0.2 {}
-T {wire load} -825 -80 0 0 0.2 0.2 {}
 T {20 kohm
 follower
 load, 40 uA} -425 110 0 0 0.2 0.2 {}
 T {1.35 pF with R1
 rolls off the driver
 common-mode path} -225 110 0 0 0.2 0.2 {}
-T {wire
-load} -105 110 0 0 0.2 0.2 {}
 T {Mirror and outputs} 100 -680 0 0 0.3 0.3 {}
 T {mirror input} 150 -390 0 1 0.2 0.2 {}
 T {twice M2, 70 uA
@@ -55,12 +48,9 @@ T {53 kohm
 divider} 635 110 0 0 0.2 0.2 {}
 T {0.6 pF
 vb_in bypass} 955 310 0 0 0.2 0.2 {}
-T {wire load} 1075 310 0 0 0.2 0.2 {}
 T {14 x M2, 0.49 mA into the output
 stage mirror, the most the hold
 clamps can draw} 1060 -390 0 0 0.2 0.2 {}
-T {wire load} 1155 -150 0 0 0.2 0.2 {}
-T {wire load} -365 -320 0 0 0.2 0.2 {}
 T {W = 20u, 70 mV at
 100 uA, ss, 85 C} -665 -530 0 0 0.2 0.2 {}
 T {L = 4u keeper, weak,
@@ -70,7 +60,6 @@ T {parts Q3 from the
 floating mirror gate
 in power-down} 235 -175 0 0 0.2 0.2 {}
 T {keeper} 400 -40 0 0 0.2 0.2 {}
-T {wire load} 315 -255 0 0 0.2 0.2 {}
 T {L = 4u holds vb_tail
 once M6 has turned
 the follower off} -10 200 0 0 0.2 0.2 {}
@@ -82,8 +71,9 @@ against the header leakage} 1380 -320 0 0 0.2 0.2 {}
 T {Power-down} -1460 480 0 0 0.3 0.3 {}
 T {M18 closes only once the mirror runs and opens before pd closes the switches. M20 closes
 while iref charges and opens with the switches, so no collector stands at vdd with its emitter at ground.} -1460 515 0 0 0.2 0.2 {}
-T {weak pull-up on vdd
-L = 1u for low leakage} -1290 600 0 0 0.2 0.2 {}
+T {W = 4u, L = 0.4u, so R7 and C5
+set the rise of pd, 0.7 V within
+about 35 ns of run_bias} -1290 580 0 0 0.2 0.2 {}
 T {26 kohm on the
 rising side only} -1140 795 0 0 0.2 0.2 {}
 T {W = 2u releases the
@@ -91,7 +81,6 @@ bias within 25 ns
 of run_bias} -1290 1075 0 0 0.2 0.2 {}
 T {1.35 pF, the switches
 close after M18 opens} -1140 1075 0 0 0.2 0.2 {}
-T {wire load} -985 960 0 0 0.2 0.2 {}
 T {slow side} -780 600 0 0 0.2 0.2 {}
 T {160 kohm with C15, M20
 closes about 0.1 us after
@@ -100,11 +89,12 @@ T {W = 4u resets with
 the bias switches} -780 1075 0 0 0.2 0.2 {}
 T {1 pF} -585 960 0 0 0.2 0.2 {}
 T {squares the ramp} -390 600 0 0 0.2 0.2 {}
-T {wire load} -245 960 0 0 0.2 0.2 {}
-T {pd_b for M29} 130 600 0 0 0.2 0.2 {}
+T {pd_b for M29 and M33} 130 600 0 0 0.2 0.2 {}
+T {holds p_gate at vdd
+in power-down} 300 550 0 0 0.2 0.2 {}
 T {Driver rail delay} 440 480 0 0 0.3 0.3 {}
 T {weak inverter
-as M4} 535 600 0 0 0.2 0.2 {}
+1 um by 1 um} 535 600 0 0 0.2 0.2 {}
 T {half of M2, charges C10
 only while the mirror runs,
 so the delay starts when
@@ -120,7 +110,6 @@ T {W = 10u, M18 opens
 over about 15 ns} 1515 600 0 0 0.2 0.2 {}
 T {W = 2u, M18 closes
 over about 20 ns} 1515 1075 0 0 0.2 0.2 {}
-T {wire load} 1655 960 0 0 0.2 0.2 {}
 T {Supply bypass} -1460 1180 0 0 0.3 0.3 {}
 T {10 pF and 17 ohm a branch, 40 pF with 4.3 ohm damps the 1 nH package feed near 0.8 GHz} -1460 1210 0 0 0.2 0.2 {}
 T {two 58 um halves, 10 pF} -1360 1555 0 0 0.2 0.2 {}
@@ -133,7 +122,6 @@ N -1500 -240 -1200 -240 {}
 N -1200 -240 -1020 -240 {}
 N -1020 -240 -780 -240 {}
 N -1440 -180 -1440 400 {}
-N -1320 -180 -1320 400 {}
 N -1200 -240 -1200 -200 {}
 N -1200 -170 -1200 400 {}
 N -1020 -240 -1020 -200 {}
@@ -146,22 +134,18 @@ N -1020 0 -1020 400 {}
 N -740 -240 -710 -240 {}
 N -740 -210 -740 -170 {}
 N -740 -170 -660 -170 {}
-N -840 -170 -740 -170 {}
 N -660 -110 -560 -110 {}
 N -560 -110 -560 -90 {}
 N -560 -30 -560 0 {}
 N -980 0 -560 0 {}
 N -560 0 -440 0 {}
 N -440 0 -240 0 {}
-N -240 0 -120 0 {}
-N -120 0 -20 0 {}
+N -240 0 -20 0 {}
 N -20 0 120 0 {}
 N -440 0 -440 30 {}
 N -440 90 -440 400 {}
 N -240 0 -240 30 {}
 N -240 90 -240 400 {}
-N -120 0 -120 30 {}
-N -120 90 -120 400 {}
 N -20 0 -20 110 {}
 N -20 140 -20 400 {}
 N 160 -560 160 -320 {}
@@ -180,8 +164,7 @@ N 620 -240 740 -240 {}
 N 740 -240 820 -240 {}
 N 820 -240 820 200 {}
 N 820 200 940 200 {}
-N 940 200 1060 200 {}
-N 1060 200 1500 200 {}
+N 940 200 1500 200 {}
 N 620 -240 620 -180 {}
 N 740 -240 740 -90 {}
 N 620 -120 620 -60 {}
@@ -194,8 +177,6 @@ N 560 0 560 400 {}
 N 740 -60 740 400 {}
 N 940 200 940 230 {}
 N 940 290 940 400 {}
-N 1060 200 1060 230 {}
-N 1060 290 1060 400 {}
 N 1020 -290 1020 -220 {}
 N 1020 -220 1500 -220 {}
 N -1500 -560 -740 -560 {}
@@ -203,19 +184,16 @@ N -740 -560 160 -560 {}
 N 160 -560 520 -560 {}
 N 520 -560 1020 -560 {}
 N -1500 400 -1440 400 {}
-N -1440 400 -1320 400 {}
-N -1320 400 -1200 400 {}
+N -1440 400 -1200 400 {}
 N -1200 400 -1020 400 {}
 N -1020 400 -440 400 {}
 N -440 400 -240 400 {}
-N -240 400 -120 400 {}
-N -120 400 -20 400 {}
+N -240 400 -20 400 {}
 N -20 400 160 400 {}
 N 160 400 560 400 {}
 N 560 400 620 400 {}
 N 620 400 740 400 {}
 N 740 400 940 400 {}
-N 940 400 1060 400 {}
 N -740 -560 -740 -490 {}
 N -740 -460 -740 -400 {}
 N -740 -400 -740 -270 {}
@@ -229,8 +207,7 @@ N 160 -120 160 -60 {}
 N 160 -60 160 -30 {}
 N 160 -60 340 -60 {}
 N 340 -30 340 20 {}
-N 220 -320 300 -320 {}
-N 300 -320 480 -320 {}
+N 220 -320 480 -320 {}
 N 1020 -560 1300 -560 {}
 N 1300 -560 1300 -490 {}
 N 1300 -460 1300 -420 {}
@@ -251,7 +228,6 @@ N -1380 710 -1380 830 {}
 N -1380 830 -1380 950 {}
 N -1500 830 -1380 830 {}
 N -1120 950 -1120 1060 {}
-N -1000 950 -1000 1060 {}
 N -800 660 -800 710 {}
 N -800 740 -800 755 {}
 N -800 755 -800 770 {}
@@ -263,8 +239,7 @@ N -860 950 -840 950 {}
 N -860 710 -860 890 {}
 N -860 890 -860 950 {}
 N -1300 890 -1120 890 {}
-N -1120 890 -1000 890 {}
-N -1000 890 -900 890 {}
+N -1120 890 -900 890 {}
 N -900 890 -860 890 {}
 N -600 950 -600 1060 {}
 N -800 890 -700 890 {}
@@ -279,9 +254,7 @@ N -460 990 -440 990 {}
 N -460 760 -460 890 {}
 N -460 890 -460 990 {}
 N -520 890 -460 890 {}
-N -260 950 -260 1060 {}
-N -400 890 -260 890 {}
-N -260 890 -200 890 {}
+N -400 890 -200 890 {}
 N 120 660 120 760 {}
 N 120 790 120 890 {}
 N 120 890 120 960 {}
@@ -340,9 +313,7 @@ N 1440 760 1460 760 {}
 N 1440 990 1460 990 {}
 N 1440 760 1440 890 {}
 N 1440 890 1440 990 {}
-N 1640 950 1640 1060 {}
-N 1500 890 1640 890 {}
-N 1640 890 1700 890 {}
+N 1500 890 1700 890 {}
 N -1500 1260 -1300 1260 {}
 N -1500 1540 -1200 1540 {}
 N -1300 1260 -1300 1290 {}
@@ -382,24 +353,25 @@ N -1300 1060 -1120 1060 {}
 N -1300 1260 -1100 1260 {}
 N -1200 1540 -440 1540 {}
 N -800 660 -400 660 {}
-N -1120 1060 -1000 1060 {}
+N -1120 1060 -800 1060 {}
 N -1100 1260 -540 1260 {}
 N -440 1540 320 1540 {}
 N -400 660 120 660 {}
-N -1000 1060 -800 1060 {}
 N -540 1260 -340 1260 {}
 N 320 1540 1080 1540 {}
-N 120 660 520 660 {}
+N 120 660 320 660 {}
+N 320 660 520 660 {}
+N 320 660 320 760 {}
+N 320 790 320 830 {}
 N -800 1060 -600 1060 {}
 N -340 1260 220 1260 {}
 N 520 660 740 660 {}
 N -600 1060 -400 1060 {}
 N 220 1260 420 1260 {}
 N 740 660 1060 660 {}
-N -400 1060 -260 1060 {}
+N -400 1060 120 1060 {}
 N 420 1260 980 1260 {}
 N 1060 660 1280 660 {}
-N -260 1060 120 1060 {}
 N 980 1260 1180 1260 {}
 N 1280 660 1500 660 {}
 N 120 1060 520 1060 {}
@@ -408,7 +380,6 @@ N 740 1060 880 1060 {}
 N 880 1060 1060 1060 {}
 N 1060 1060 1280 1060 {}
 N 1280 1060 1500 1060 {}
-N 1500 1060 1640 1060 {}
 C {iopin.sym} -1500 -240 0 1 {name=p1 lab=iref}
 C {ipin.sym} -1500 830 0 0 {name=p2 lab=run_bias}
 C {opin.sym} 1500 200 0 0 {name=p3 lab=vb_in}
@@ -420,7 +391,6 @@ C {iopin.sym} -1500 400 0 1 {name=p8 lab=gnd}
 C {iopin.sym} -660 -170 0 0 {name=p9 lab=loop_a}
 C {iopin.sym} -660 -110 0 1 {name=p10 lab=loop_b}
 C {sg13g2_pr/cap_cmim.sym} -1440 -210 0 0 {name=C1 model=cap_cmim w=62e-6 l=62e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} -1320 -210 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} -1220 -170 0 0 {name=M6 l=0.45u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.4p ad=1.7p ps=11.4u pd=5.68u}
@@ -428,20 +398,15 @@ C {sg13g2_pr/sg13_hv_nmos.sym} -1040 -170 0 0 {name=M1 l=0.45u w=20u ng=4 m=1 mo
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=5.1p ad=3.4p ps=17u pd=11.4u}
 C {sg13g2_pr/npn13G2.sym} -1000 0 0 1 {name=Q2 model=npn13G2 spiceprefix=X Nx=1}
-C {sg13g2_pr/cap_cpara.sym} -1100 -50 0 0 {name=CW6 model=cparasitic C=5f spiceprefix=X}
 C {sg13g2_pr/npn13G2.sym} -760 -240 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=2}
 C {sg13g2_pr/rppd.sym} -560 -60 0 0 {name=R1 w=0.5e-6 l=1.0e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cpara.sym} -840 -140 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} -1240 -170 0 0 {name=l1 sig_type=std_logic lab=pd}
 C {lab_pin.sym} -1060 -170 0 0 {name=l2 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -990 -120 1 1 {name=l3 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} -1100 -80 0 0 {name=l4 sig_type=std_logic lab=ref_c}
-C {lab_pin.sym} -1100 -20 1 1 {name=l5 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} -710 -240 0 1 {name=l6 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} -840 -110 1 1 {name=l7 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/rppd.sym} -440 60 0 0 {name=R2 w=0.5e-6 l=38e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} -240 60 0 0 {name=C2 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} -120 60 0 0 {name=CW4 model=cparasitic C=20f spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} -40 140 0 0 {name=M7 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=1.68u pd=1.68u}
@@ -468,12 +433,9 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 540 0 0 0 {name=M8 l=0.45u w=1u ng=1 m=1 model=sg
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=1.68u pd=1.68u}
 C {sg13g2_pr/cap_cmim.sym} 940 260 0 0 {name=C4 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 1060 260 0 0 {name=CW5 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 560 -60 1 0 {name=l14 sig_type=std_logic lab=vs_b}
 C {lab_pin.sym} 520 0 0 0 {name=l15 sig_type=std_logic lab=pd}
-C {sg13g2_pr/cap_cpara.sym} 1140 -190 0 0 {name=CW3 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 980 -320 0 0 {name=l16 sig_type=std_logic lab=p_gate}
-C {lab_pin.sym} 1140 -160 1 1 {name=l17 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/sg13_hv_pmos.sym} -760 -490 0 0 {name=M20 l=0.4u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=5.1p ad=3.4p ps=17.04u pd=11.36u}
@@ -483,9 +445,7 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 as=0.34p ad=0.34p ps=1.68u pd=1.68u}
 C {lab_pin.sym} -600 -370 0 0 {name=l27 sig_type=std_logic lab=pd}
 C {lab_pin.sym} -560 -320 1 1 {name=l28 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} -380 -370 0 0 {name=CW10 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} -380 -400 1 0 {name=l29 sig_type=std_logic lab=vdd_follower}
-C {lab_pin.sym} -380 -340 1 1 {name=l30 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 140 -150 0 0 {name=M29 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=2.68u pd=2.68u}
@@ -497,8 +457,6 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 as=0.34p ad=0.34p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 300 -30 0 0 {name=l34 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 340 20 1 1 {name=l35 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 300 -290 0 0 {name=CW7 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 300 -260 1 1 {name=l36 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1280 -490 0 0 {name=M18 l=0.4u w=2400u ng=240 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=411.4p ad=408p ps=1292.28u pd=1281.6u}
@@ -510,16 +468,15 @@ C {lab_pin.sym} 1320 -390 0 0 {name=l38 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 1360 -340 1 1 {name=l39 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} -1500 660 0 0 {name=l40 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -1500 1060 0 0 {name=l41 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/sg13_hv_pmos.sym} -1320 710 0 0 {name=M4 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} -1320 710 0 0 {name=M4 l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=1.68u pd=1.68u}
+as=1.36p ad=1.36p ps=4.68u pd=4.68u}
 C {sg13g2_pr/rppd.sym} -1300 820 0 0 {name=R7 w=0.5e-6 l=50e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} -1320 950 0 0 {name=M5 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=2.68u pd=2.68u}
 C {lab_pin.sym} -1300 765 0 1 {name=l42 sig_type=std_logic lab=pd_charge}
 C {sg13g2_pr/cap_cmim.sym} -1120 920 0 0 {name=C5 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} -1000 920 0 0 {name=CW8 model=cparasitic C=5f spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} -820 710 0 0 {name=M24 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=1.68u pd=1.68u}
@@ -537,7 +494,6 @@ as=0.68p ad=0.68p ps=2.68u pd=2.68u}
 C {sg13g2_pr/sg13_hv_nmos.sym} -420 990 0 0 {name=M32 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=1.68u pd=1.68u}
-C {sg13g2_pr/cap_cpara.sym} -260 920 0 0 {name=CW11 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} -200 890 0 1 {name=l46 sig_type=std_logic lab=follower_off}
 C {lab_pin.sym} 20 890 0 0 {name=l47 sig_type=std_logic lab=pd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 100 760 0 0 {name=M26 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
@@ -547,6 +503,11 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 100 990 0 0 {name=M27 l=0.45u w=1u ng=1 m=1 model
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 200 890 0 1 {name=l48 sig_type=std_logic lab=pd_b}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 760 0 0 {name=M33 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 280 760 0 0 {name=l62 sig_type=std_logic lab=pd_b}
+C {lab_pin.sym} 320 830 1 1 {name=l63 sig_type=std_logic lab=p_gate}
 C {lab_pin.sym} 400 890 0 0 {name=l49 sig_type=std_logic lab=run_bias}
 C {sg13g2_pr/sg13_hv_pmos.sym} 500 760 0 0 {name=M22 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -584,7 +545,6 @@ as=3.4p ad=1.7p ps=11.36u pd=5.68u}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1480 990 0 0 {name=M17 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=2.68u pd=2.68u}
-C {sg13g2_pr/cap_cpara.sym} 1640 920 0 0 {name=CW9 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 1700 890 0 1 {name=l55 sig_type=std_logic lab=rail_off}
 C {lab_pin.sym} -1500 1260 0 0 {name=l56 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -1500 1540 0 0 {name=l57 sig_type=std_logic lab=gnd}

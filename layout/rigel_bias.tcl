@@ -376,9 +376,10 @@ foreach drain $drains {
 mos mirror $p 4 0.45 34 118.0 $row_p $mirror_nets p_gate vdd ch2 ch1
 
 mos m28 $p 4 0.45 1 140.0 $row_p {rail_delay vdd}       p_gate         vdd ch2 ch1
+mos m33 $p 1 0.4  1 146.5 $row_p {p_gate vdd}           pd_b           vdd ch2 ch1
 mos m26 $p 2 0.45 1 152.5 $row_p {pd_b vdd}             pd             vdd ch2 ch1
 mos m24 $p 1 0.45 1 158.5 $row_p {follower_charge vdd}  pd             vdd ch2 ch1
-mos m4  $p 1 1    1 163.5 $row_p {pd_charge vdd}        run_bias       vdd ch2 ch1
+mos m4  $p 4 0.4  1 163.5 $row_p {pd_charge vdd}        run_bias       vdd ch2 ch1
 mos m31 $p 2 0.45 1 170.5 $row_p {follower_off vdd}     follower_delay vdd ch2 ch1
 mos m22 $p 1 1    1 176.5 $row_p {rail_in vdd}          run_bias       vdd ch2 ch1
 mos m12 $p 2 0.45 1 182.5 $row_p {rail_c vdd}           rail_delay     vdd ch2 ch1
