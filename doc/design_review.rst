@@ -111,3 +111,38 @@ all four corners unless another bench is named.
      - blocks p1db at a crossing
      - Driver tails 1.4 to 3 mA a side with 125 ohm loads and 200 ohm degeneration, vb_in ratio 1.53 to 1.40, base feeds 700 to 400 ohm
      - P1dB 7.47 dBm (slow_hot) to 9.20 dBm (fast_cold), spread 1.73 dB, driver drop 0.36 dB at most. A 40 mV drop on the driver loads, as a supply switch would add, moves slow_hot P1dB by 0.02 dB (scratch run). The passives-against-transistors crossing has not been run
+
+3 Findings of the power-down review
+-----------------------------------
+
+The bias block's power-down scheme was reviewed once the block was drawn. The
+review's figures came from stand-in decks with other sizes, so each case was
+repeated on the project's schematic in a transient of the whole macro without
+drive, instantiated as in the powerdown bench. In it en rises at 146 ns, falls
+at 1.5 us after the wake, rises again at 6.6 us and glitches low for 20 ns at
+8 us. Times are taken from the fall of run_bias through mid-swing.
+
+.. list-table:: Power-down review findings
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - P1
+     - 85 C and the top supplies: once run_bias falls, p_gate is held by nothing and creeps back to vdd through M2 in subthreshold, so M3, M9 and M28 keep conducting
+     - degrades margin
+     - sg13_hv PMOS M33 (1 um by 0.4 um) from p_gate to vdd, gated by pd_b, so it is off in the run state
+     - Whole-macro transient, vdd current at 0.5, 1, 2 and 5 us after en falls. Before: 395, 182, 104 and 60 nA at ff and 654, 156, 73 and 30 nA at ss, lower than the review's 1.6 to 1.9 uA at 0.5 us. After: 32.8 to 33.0 nA at ff and 6.4, 2.9, 2.8 and 2.8 nA at ss. powerdown bench at all four corners: 9.2 nA at tt and 33.1 nA at most (fast_cold)
+   * - P2
+     - Slow corners: M4 (1 um by 1 um) saturates, so pd rises slowly, and after a 20 ns en glitch the bias may not power down before it restarts
+     - system hazard
+     - M4 of 4 um by 0.4 um, R7 (about 26 kohm) kept. The order stays hold clamps, driver header, bias switches, with the follower's header opening beside the switches
+     - Same transient. pd reaches 0.7 V 33 ns after run_bias at slow_cold (136 ns before) and 18 ns at fast_cold (49 ns before). The driver's rail is down to 10 % at 23 and 14 ns, the hold clamps pass mid-swing at 4.1 and 2.7 ns, the follower's header opens at 68 and 31 ns, and the bias outputs fall to half at 71 to 84 ns and 39 to 41 ns. In the glitch run_bias is low for 146 ns, and pd now peaks at 1.33 V at slow_cold (0.75 V before, when vb_tail never fell and only the driver's header cycled) and 1.58 V at fast_cold. In the run state M4 leaks 1.5 uA into M5 at ff, 85 C, vdd 1.6 V and vlogic 1.08 V (65 nA before). transitions bench: 1.407 V at fast_cold. At slow_cold the run stops with a time step too small (Design failures, section 1), which stays open
+   * - P3
+     - M25's gate and the follower Q1 in power-down
+     - none shown
+     - M25's gate is left on pd
+     - transitions bench at fast_cold: Q1 peaks at 1.061 V, 33 ns after each fall of en

@@ -115,6 +115,12 @@ layout section gives its own source.
    * - Time step too small in the follower during the wake, at 0.552 us in the system bench at tt and at 4.02 us in the transitions bench at slow_cold
      - Timed by the mirror, the follower's header stayed open through the whole bias start, so the follower ran in deep saturation (base 1.70 V, emitter 0.80 V, collector 0.81 V at tt)
      - The follower's header has its own delay from pd (160 kohm and 1 pF, squared by an inverter). It closes about 0.1 us after the bias wakes, while iref charges, and opens with the bias switches. The operating-point sweeps converge at every point at ff, tt and ss, with vlogic at 0 and at 1.32 V
+   * - vdd current 0.39, 0.18, 0.10 and 0.06 uA at 0.5, 1, 2 and 5 us after en fell at ff, and 0.65, 0.16, 0.07 and 0.03 uA at ss, against 33 nA and 3 nA once settled (whole-macro transient without drive, 85 C, vdd 1.6 V, vcc 0.9 V)
+     - Once M29 opened, nothing held p_gate. It crept back to vdd through M2 in subthreshold only, so M3, M9 and M28 went on conducting for microseconds
+     - PMOS M33 (1 um by 0.4 um, gate on pd_b) pulls p_gate to vdd in power-down and is off while the bias runs. Same transient: 32.8 to 33.0 nA at ff and 6.4, 2.9, 2.8 and 2.8 nA at ss
+   * - pd crossed 0.7 V 136 ns after run_bias fell at slow_cold and 49 ns at fast_cold. A 20 ns en glitch holds run_bias low for 146 ns, and in it pd peaked at only 0.75 V at slow_cold, so the bias was barely pulled down before it restarted (same transient)
+     - M4 (1 um by 1 um) carried only about 7 uA into C5 at slow_cold, so the transistor rather than R7 set the rise of pd
+     - M4 of 4 um by 0.4 um with R7 kept. pd crosses 0.7 V 33 ns after run_bias at slow_cold and 18 ns at fast_cold, after the driver's rail has fallen to 10 % (23 and 14 ns), and reaches 1.33 V in the glitch at slow_cold
 
 2 Input match and driver
 ------------------------

@@ -50,8 +50,8 @@ The figures below come from single-bench runs, `signoff sim signoff/rigel_drive.
 | whole-circuit gain after wake-up, −20 dBm | system | 19.42 dB | 17.78 dB, slow_hot | ≥ 12 dB | schematic | met |
 | wake-up, en rising to within 1 dB of final | system | 0.576 µs | 0.579 µs, slow_cold | ≤ 1 µs | schematic | met |
 | peak Vce through power-down, hold and release | transitions | 1.534 V | 1.684 V, fast_cold | ≤ 1.6 V (own) | schematic | missed at fast_cold |
-| power-down current, both RF rails | powerdown | 0.61 nA | 1.5 nA, fast_cold | ≤ 2 µA | schematic | met |
-| power-down current with vlogic at 0 | powerdown | 0.61 nA | 1.5 nA, fast_cold | ≤ 2 µA (own) | schematic | met |
+| power-down current, both RF rails | powerdown | 9.2 nA | 33.1 nA, fast_cold | ≤ 2 µA | schematic | met |
+| power-down current with vlogic at 0 | powerdown | 9.2 nA | 33.1 nA, fast_cold | ≤ 2 µA (own) | schematic | met |
 | quiescent power, both RF rails | quiescent | 16.34 mW | 19.58 mW, worst of 10 mismatch samples | ≤ 20 mW | schematic | met |
 
 The quiescent power exceeds the first-cut budget of about 12 mW. The driver draws 5.8 mA, so that it swings the output stage's input linearly, and the output pair idles near 4 mA a side for its gain at slow_hot.
