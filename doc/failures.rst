@@ -121,6 +121,9 @@ layout section gives its own source.
    * - pd crossed 0.7 V 136 ns after run_bias fell at slow_cold and 49 ns at fast_cold. A 20 ns en glitch holds run_bias low for 146 ns, and in it pd peaked at only 0.75 V at slow_cold, so the bias was barely pulled down before it restarted (same transient)
      - M4 (1 um by 1 um) carried only about 7 uA into C5 at slow_cold, so the transistor rather than R7 set the rise of pd
      - M4 of 4 um by 0.4 um with R7 kept. pd crosses 0.7 V 33 ns after run_bias at slow_cold and 18 ns at fast_cold, after the driver's rail has fallen to 10 % (23 and 14 ns), and reaches 1.33 V in the glitch at slow_cold
+   * - Transitions bench stopped with a time step too small at slow_cold, three times. With M33 and the 4 um M4 it stopped at 3.489 us in a driver tail (xq7), 343 ns into the fifth wake. With M33 alone it stopped at 4.083 us in the follower, in the wake after the glitch. With M33, the 4 um M4 and the former estimated wire loads it stopped at 0.520 us in xq7, in the first wake. The schematic before M33 ran through in the bench's own deck, 1.297 V at most. The extracted bias had not finished when signoff's 30 minute limit ran out
+     - In every wake at slow_cold vb_tail is up 165 ns after run_bias, while the driver's header closes only at 270 ns, so the driver's tails stand in deep saturation at -40 C with their collectors near 15 mV. The first stop came in a state that matched the wake before it within 3 mV, so the stop is numerical and moves with small changes to the circuit
+     - Open. The fast_cold run is not affected (1.407 V), and the system bench runs through the same wake at slow_cold (wake-up 0.579 us)
 
 2 Input match and driver
 ------------------------
