@@ -145,4 +145,4 @@ at 1.5 us after the wake, rises again at 6.6 us and glitches low for 20 ns at
      - M25's gate and the follower Q1 in power-down
      - none shown
      - M25's gate is left on pd
-     - transitions bench at fast_cold: Q1 peaks at 1.061 V, 33 ns after each fall of en
+     - transitions bench at fast_cold. Before M33 and the new M4, in the bench's own deck, Q1 peaked at 0.912 V during a wake and at 0.879 V in power-down, 67 ns after en fell. Now it peaks at 1.061 V, 33 ns after each fall of en, because pd pulls the bias down sooner. The worst device is still the driver pair, 1.407 V (1.408 V before)
