@@ -65,12 +65,23 @@ build/layout/rigel_%.gds: layout/rigel_%.tcl layout/paint.tcl build/layout/rigel
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 	test -s $@
 
+# Magic's netlist of each drawn cell, then its MOS fingers merged for the benches
+.PRECIOUS: build/extracted/%.spice
+.PHONY: extracted
+extracted: build/extracted/rigel_output_stage.merged.spice build/extracted/rigel_bias.merged.spice
+
+build/extracted/%.spice: build/layout/%.gds build/netlist/%.spice layout/extract.toml
+	signoff extract layout/extract.toml $*
+
+build/extracted/%.merged.spice: build/extracted/%.spice rigel/fingers.py
+	$(PYTHON) -m rigel.fingers $< $@
+
 # ------------------------------------------------------------------------------
 #  Typical-corner results
 # ------------------------------------------------------------------------------
 
 # signoff sim exits non-zero while a row is missed, after printing every figure
-results: netlists rtl probes
+results: netlists rtl probes extracted
 	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0 --out build/results; \
 	    status=$$?; cat build/results/spec/table.md; exit $$status
 
@@ -87,7 +98,7 @@ CROSSING_BENCHES := inductor balun bias_loop driver sparam power tail_step trans
 crossings: $(CROSSING_CORNERS:%=build/crossings/%.log)
 
 # A missed row still leaves its log; the record keeps failures too
-build/crossings/%.log: netlists rtl probes layout
+build/crossings/%.log: netlists rtl probes layout extracted
 	@mkdir -p $(@D)
 	-signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner $* --samples 0 --out build/crossings/$* > $@ 2>&1
 	@grep -h "^row" $@ || { echo "no rows in $@"; exit 1; }
@@ -96,7 +107,7 @@ build/crossings/%.log: netlists rtl probes layout
 #  Test command
 # ------------------------------------------------------------------------------
 
-check: netlists rtl probes layout
+check: netlists rtl probes layout extracted
 	$(PYTHON) -m pytest -q tests
 	@status=0; for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || status=1; done; \
 	    echo "Pending items (signoff/pending):"; cat signoff/pending; exit $$status

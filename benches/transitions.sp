@@ -10,7 +10,7 @@ transitions  Power-down, hold and release of rigel-drive at full drive
 .include $ROOT/build/probes/transitions.spice
 
 * Drive at the typical corner's P1dB input level
-.param pin_dbm   = -13
+.param pin_dbm   = -9
 .param amplitude = {sqrt(200*1e-3*pwr(10, pin_dbm/10))}
 
 * ------------------------------------------------------------------------------
@@ -44,8 +44,10 @@ rload  rfout 0 50
 
 xdut rfin_p rfin_n rfout en clk iref ready vdd vcc vlogic 0 rigel_drive
 
+* The step is capped at 50 ps: with the default step the slow_cold run stopped
+* with a time step too small in the follower while it woke after the glitch
 .control
-tran 0.1n 4.4u
+tran 0.1n 4.4u 0 0.05n
 write transitions.raw
 .endc
 

@@ -13,26 +13,19 @@ about 50 uA into
 the gate RC} -980 -770 0 1 0.2 0.2 {}
 T {30 kohm with the 96 fF of
 C3, about 6 ns gate ramp} -690 -740 0 0 0.2 0.2 {}
-T {wire load} -425 -520 0 0 0.2 0.2 {}
-T {wire load} -1000 -215 0 0 0.2 0.2 {}
 T {1.35 pF, about six times
 the base capacitance} -960 -410 0 0 0.2 0.2 {}
 T {400 ohm each, base feed with
 about 15 mV of rectified base-
 current drop at slow_hot,
 2.5 mS on the driver} -780 -200 0 0 0.2 0.2 {}
-T {wire load} -560 -205 0 0 0.2 0.2 {}
 T {W = 10u holds the base
 under RF drive} -340 -190 0 0 0.2 0.2 {}
-T {wire load} -1000 545 0 0 0.2 0.2 {}
-T {wire load} -560 555 0 0 0.2 0.2 {}
 T {Base bias, referred to the tail} -790 -100 0 0 0.3 0.3 {}
-T {wire load} -1000 105 0 0 0.2 0.2 {}
 T {4 kohm, 10 x R1, so its
 base-current drop matches
 the pair and the quiescent
 tracks beta} -790 -50 0 0 0.2 0.2 {}
-T {wire load} -580 225 0 0 0.2 0.2 {}
 T {Nx = 3 on the tail, so
 the pair keeps its bias
 as the tail rises. 30:3
@@ -45,7 +38,6 @@ QX, so QL wakes near
 0.1 V of tail} -300 -50 0 0 0.2 0.2 {}
 T {Nx = 1, shifts the tail
 voltage onto QL} -180 255 0 0 0.2 0.2 {}
-T {wire load} 40 225 0 0 0.2 0.2 {}
 T {Nx = 1, takes vb_out
 from QD once the tail
 passes 0.1 V} 60 -50 0 0 0.2 0.2 {}
@@ -55,11 +47,8 @@ common-centroid row, 1.5 mA/Nx
 at the 45 mA peak. Collector
 resistance near 1.7 ohm
 for the knee} 420 -230 0 0 0.2 0.2 {}
-T {wire load} 680 -395 0 0 0.2 0.2 {}
-T {wire load} 1080 -335 0 0 0.2 0.2 {}
 T {3 x 6.7 pF, a tail
 short at 2f0, -j1.6 ohm} 475 360 0 0 0.2 0.2 {}
-T {wire load} 615 360 0 0 0.2 0.2 {}
 T {2 x 9.2 ohm, 24 to 29 mA
 at P1dB holds the tail
 near 0.13 V, 0.4 mA/um
@@ -80,36 +69,25 @@ N -700 -580 -300 -580 {}
 N -900 -480 -580 -480 {}
 N -580 -480 -440 -480 {}
 N -580 -520 -580 -480 {}
-N -440 -520 -440 -480 {}
-N -1100 -300 -1020 -300 {}
-N -1020 -300 -930 -300 {}
-N -1020 -300 -1020 -280 {}
+N -1100 -300 -930 -300 {}
 N -870 -300 -800 -300 {}
 N -800 -300 -580 -300 {}
 N -580 -300 -380 -300 {}
 N -380 -300 340 -300 {}
 N -800 -300 -800 -250 {}
 N -800 -190 -800 40 {}
-N -580 -300 -580 -270 {}
-N -580 -210 -580 -160 {}
 N -380 -300 -380 -260 {}
 N -380 -230 -380 -160 {}
 N -580 -160 -380 -160 {}
-N -1100 460 -1020 460 {}
-N -1020 460 -930 460 {}
-N -1020 460 -1020 480 {}
-N -1020 540 -1020 620 {}
+N -1100 460 -930 460 {}
 N -870 460 -800 460 {}
 N -800 460 -580 460 {}
 N -580 460 -380 460 {}
 N -800 40 -800 210 {}
 N -800 270 -800 460 {}
-N -580 460 -580 490 {}
-N -580 550 -580 620 {}
 N -380 460 -380 500 {}
 N -380 530 -380 620 {}
-N -1100 40 -1020 40 {}
-N -1020 40 -800 40 {}
+N -1100 40 -800 40 {}
 N -800 40 -660 40 {}
 N -660 40 -500 40 {}
 N -500 40 -400 40 {}
@@ -118,7 +96,6 @@ N -240 40 160 40 {}
 N -660 40 -660 60 {}
 N -660 120 -600 120 {}
 N -600 120 -540 120 {}
-N -600 120 -600 160 {}
 N -500 40 -500 90 {}
 N -500 150 -500 340 {}
 N -500 120 -470 120 {}
@@ -132,19 +109,16 @@ N -200 160 -200 180 {}
 N -200 240 -200 340 {}
 N -200 210 -170 210 {}
 N -200 160 -60 160 {}
-N -60 160 20 160 {}
-N 20 160 120 160 {}
+N -60 160 120 160 {}
 N 160 40 160 130 {}
 N 160 160 160 190 {}
 N 380 -300 410 -300 {}
 N 840 -300 810 -300 {}
 N 880 -300 920 -300 {}
 N 380 -330 380 -460 {}
-N 380 -460 660 -460 {}
-N 660 -460 1200 -460 {}
+N 380 -460 1200 -460 {}
 N 840 -330 840 -400 {}
-N 840 -400 1060 -400 {}
-N 1060 -400 1200 -400 {}
+N 840 -400 1200 -400 {}
 N 380 -270 380 340 {}
 N 840 -270 840 340 {}
 N -500 340 -400 340 {}
@@ -152,21 +126,15 @@ N -400 340 -200 340 {}
 N -200 340 380 340 {}
 N 380 340 420 340 {}
 N 420 340 460 340 {}
-N 460 340 600 340 {}
-N 600 340 720 340 {}
+N 460 340 720 340 {}
 N 720 340 840 340 {}
 N 460 340 460 440 {}
 N 460 500 460 620 {}
-N 600 340 600 440 {}
-N 600 500 600 620 {}
 N 720 340 720 440 {}
 N 720 500 720 620 {}
-N -1100 620 -1020 620 {}
-N -1020 620 -580 620 {}
-N -580 620 -380 620 {}
+N -1100 620 -380 620 {}
 N -380 620 460 620 {}
-N 460 620 600 620 {}
-N 600 620 720 620 {}
+N 460 620 720 620 {}
 C {ipin.sym} -1100 -300 0 0 {name=p7 lab=drvp}
 C {ipin.sym} -1100 460 0 0 {name=p8 lab=drvn}
 C {iopin.sym} 1200 -460 0 0 {name=p9 lab=colp}
@@ -184,35 +152,25 @@ as=0.34p ad=0.34p ps=1.68u pd=1.68u}
 C {sg13g2_pr/rppd.sym} -700 -640 0 0 {name=R3 w=0.5e-6 l=58e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -780 -670 1 0 {name=l1 sig_type=std_logic lab=hold_n}
 C {sg13g2_pr/cap_cmim.sym} -580 -550 0 0 {name=C3 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} -440 -550 0 0 {name=CW7 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} -300 -580 0 1 {name=l2 sig_type=std_logic lab=hold}
 C {lab_pin.sym} -900 -480 1 1 {name=l3 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} -1020 -250 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} -1020 -220 1 1 {name=l4 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/cap_cmim.sym} -900 -300 3 0 {name=C1 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} -800 -220 2 0 {name=R1 w=1e-6 l=1.28e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -580 -300 1 0 {name=l5 sig_type=std_logic lab=base_p}
-C {sg13g2_pr/cap_cpara.sym} -580 -240 0 0 {name=CW3 model=cparasitic C=15f spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} -400 -230 0 0 {name=M1 l=0.45u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.4p ad=1.7p ps=11.4u pd=5.68u}
 C {lab_pin.sym} -420 -230 0 0 {name=l6 sig_type=std_logic lab=hold}
 C {lab_pin.sym} -580 -160 0 0 {name=l7 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} -1020 510 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} -900 460 3 0 {name=C2 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} -800 240 0 1 {name=R2 w=1e-6 l=1.28e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -580 460 1 0 {name=l8 sig_type=std_logic lab=base_n}
-C {sg13g2_pr/cap_cpara.sym} -580 520 0 0 {name=CW4 model=cparasitic C=15f spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} -400 530 0 0 {name=M2 l=0.45u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.4p ad=1.7p ps=11.4u pd=5.68u}
 C {lab_pin.sym} -420 530 0 0 {name=l9 sig_type=std_logic lab=hold}
-C {sg13g2_pr/cap_cpara.sym} -1020 70 0 0 {name=CW8 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} -1020 100 1 1 {name=l10 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/rppd.sym} -660 90 0 1 {name=RR w=0.5e-6 l=7.51e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -600 120 1 0 {name=l11 sig_type=std_logic lab=mirror_b}
-C {sg13g2_pr/cap_cpara.sym} -600 190 0 0 {name=CW9 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} -600 220 1 1 {name=l12 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/npn13G2.sym} -520 120 0 0 {name=QD model=npn13G2 spiceprefix=X Nx=3}
 C {lab_pin.sym} -470 120 0 1 {name=l13 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/cap_cmim.sym} -400 140 0 0 {name=C4 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
@@ -220,8 +178,6 @@ C {sg13g2_pr/rppd.sym} -240 90 0 0 {name=RX w=0.5e-6 l=48.4e-6 model=rppd body=g
 C {sg13g2_pr/npn13G2.sym} -220 210 0 0 {name=QX model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} -170 210 0 1 {name=l14 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} -60 160 1 1 {name=l15 sig_type=std_logic lab=limit_b}
-C {sg13g2_pr/cap_cpara.sym} 20 190 0 0 {name=CW11 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 20 220 1 1 {name=l16 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/npn13G2.sym} 140 160 0 0 {name=QL model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 160 190 1 1 {name=l17 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/npn13G2.sym} 360 -300 0 0 {name=QP[5:0] model=npn13G2 spiceprefix=X Nx=5}
@@ -229,11 +185,6 @@ C {sg13g2_pr/npn13G2.sym} 860 -300 0 1 {name=QN[5:0] model=npn13G2 spiceprefix=X
 C {lab_pin.sym} 410 -300 0 1 {name=l18 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 810 -300 0 0 {name=l19 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 920 -300 0 1 {name=l20 sig_type=std_logic lab=base_n}
-C {sg13g2_pr/cap_cpara.sym} 660 -430 0 0 {name=CW5 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 660 -400 1 1 {name=l21 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 1060 -370 0 0 {name=CW6 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 1060 -340 1 1 {name=l22 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 420 340 1 0 {name=l23 sig_type=std_logic lab=tail}
 C {sg13g2_pr/cap_cmim.sym} 460 470 0 0 {name=CT[2:0] model=cap_cmim w=66.5e-6 l=66.5e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 600 470 0 0 {name=CW10 model=cparasitic C=20f spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 720 470 0 0 {name=RS[1:0] w=36e-6 l=1.0e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}

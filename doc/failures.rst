@@ -125,6 +125,71 @@ layout section gives its own source.
      - In every wake at slow_cold vb_tail is up 165 ns after run_bias, while the driver's header closes only at 270 ns, so the driver's tails stand in deep saturation at -40 C with their collectors near 15 mV. The first stop came in a state that matched the wake before it within 3 mV, so the stop is numerical and moves with small changes to the circuit
      - Open. The fast_cold run is not affected (1.407 V), and the system bench runs through the same wake at slow_cold (wake-up 0.579 us)
 
+The rows below come from a rework that bounded the output pair's DC current
+by a sense device per side on vb_out instead of the tail clamp QL. It lifted
+the pair's own Vce trough at P1dB to 0.303 V or more at the four corners, but
+P1dB fell to 6.12 dBm at slow_hot and 5.84 dBm at the slow-transistor,
+fast-passive crossing (under the 6 dBm of the specification), its spread grew
+to 3.48 dB, and the tail_step overshoot rose to 3.06 to 3.61 dB. The rework was
+therefore not kept, and the tail clamp stays. Every figure is from the
+schematic with the drawn stage's wire loads.
+
+.. list-table:: Sense-device current bound, not kept
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Pair's own Vce trough (collector minus tail) 0.201 V at tt, 0.225 V at slow_cold, 0.247 V at slow_hot and 0.232 V at fast_cold at P1dB, with the wire loads of the drawn stage (power bench)
+     - The QL clamp bent the DC current only softly, so the stage compressed on the knee, with the tail 0.13 V up and 28 mV of 2f0 ripple on it
+     - The tail bound was rebuilt around a sense device per side (rows below)
+   * - Sink halved to 2.3 ohm with RX cut to about 4 kohm: P1dB 10.07 dBm, vcc current 34 mA, Vce trough 0.202 V and driver drop 1.0 dB at tt (power bench)
+     - Half the sense voltage halves the clamp's loop gain, so QL took the bias only once the pair sat in the knee
+     - QL, QX and RX removed
+   * - 2f0 trap returned to the tail instead of ground: Vce trough 0.219 V at tt (power bench)
+     - The tail ripple fell, but the stage still compressed on the knee
+     - Not kept. Once the sense bound held the knee off, the return to the tail moved the Vce trough by under 3 mV (section 4.1, Compression and harmonic loads)
+   * - One Nx = 1 sense device on base_p with its collector on vb_out and the sink at 2.3 ohm: vcc current bounded at 22.4 mA and P1dB 6.50 dBm at tt (power bench)
+     - The bound is about the sense ratio times the vb_out current, and 0.49 mA set it too low
+     - vb_out current raised with M9
+   * - One-sided sense with M9 at 152 um: P1dB 7.78 dBm at tt but 5.80 dBm at slow_hot and 6.32 dBm at slow_cold (power bench)
+     - The pair's base current is also drawn from vb_out and acts as a sense of ratio 1/beta, so the bound falls where beta is low
+     - A sense device on each side for symmetry, and a larger vb_out current
+   * - Sense bound with the 44 ohm collector load and M9 at 320 um: Vce trough 0.283 V at tt and 0.279 V at fast_cold (power bench)
+     - At the bound the collectors swung into the knee at the high corners
+     - Lattice retuned for 36 ohm, so each collector swings about 10 % less for the same power
+   * - Two-sided sense with M9 at 245 um: P1dB 5.40 dBm at slow_hot and 6.50 dBm at fast_cold (power bench)
+     - Bound too low for the low-beta corners
+     - M9 raised to 350 um
+   * - Quiescent power 22.5 mW at most over 10 mismatch samples with M9 at 350 um and QD as eight units (quiescent bench, tt)
+     - The single driver-tail reference Q2 and the single Q3 moved the driver tails and the vb_out current together, by up to 3.4 mW on vdd in one sample
+     - Q2 and Q3 as two Nx = 1 units each and the driver tails doubled to twelve Nx = 10, 20.06 mW at most
+   * - Quiescent cut by a lower idle (QD as nine or ten units): driver drop 0.68 to 0.91 dB at tt (power bench)
+     - The lower gain of the output stage needs more swing from the driver at the P1dB drive
+     - Nine units with M9 at 350 um, driver drop 0.38 dB at tt
+   * - Driver tails cut from Nx = 10 to Nx = 8 to save vdd current: P1dB 5.35 dBm at slow_hot and driver drop 0.76 dB at tt (power bench)
+     - The driver no longer swings the output stage linearly
+     - Driver tails kept at 3 mA a side
+   * - vb_in raised from 1.40 to 1.49 Vbe (R5 50 um): driver drop at tt unchanged at 0.91 dB, and the quiescent spread unchanged (power and quiescent benches)
+     - The drop comes from the drive level, not from the tails' DC headroom
+     - R5 kept at 41.3 um
+   * - P1dB at slow_hot 6.12 dBm against the 6.5 dBm target, spread over the corners 3.5 dB (power bench)
+     - The bound still follows beta, which is lowest at slow_hot
+     - Open, with the attempts recorded in the pending list
+   * - Hold inverter M3 leaked 0.66 uA at ff, 85 C, vdd 1.6 V and run_output at 1.08 V (scratch DC run of M3 and M4)
+     - A gate at 1.08 V leaves only 0.52 V of Vsg off, close to the hv PMOS threshold at ff and 85 C
+     - M3 at L = 1 um, 0.13 uA, which also slows the stage's turn-off from 4.6 ns to 5.8 ns (90 to 10 % of its DC current at tt). L = 2 um with W = 1 um leaked 28 nA but drove only 3.8 uA at ss and -40 C, so the hold would take about 30 ns
+   * - Bias loop phase margin 43.4 degrees at fast_cold with Q2 as two units and twelve driver tails (bias_loop bench)
+     - The doubled reference raised the loop gain, and the unity-gain frequency rose from 53 to 78 MHz
+     - C1 on iref from 62 um to 75 um square (8.5 pF), 50.7 degrees at fast_cold
+   * - Output overshoot 3.06 dB at tt, 3.47 dB at slow_cold, 3.61 dB at slow_hot and 3.50 dB at fast_cold after the step to +3 dBm, against 3 dB (tail_step bench)
+     - The first cycles at the idle bias reach about 10.3 dBm at tt, and the sense bound leaves 7.2 dBm at +3 dBm, 1.8 dB under the saturated output
+     - Open. C4 at 8 um gave 3.07 dB, C4 at 40 um 3.32 dB and base feeds of about 300 ohm 3.11 dB at tt
+   * - Transitions bench stopped with a time step too small at 4.02 us at slow_hot, in the driver pair, with the drive at -9 dBm
+     - The driver wakes after the 20 ns en glitch with the full drive on its bases
+     - Open
+
 2 Input match and driver
 ------------------------
 
