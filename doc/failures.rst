@@ -209,6 +209,9 @@ schematic with the drawn stage's wire loads.
    * - Driver gain falling 1.73 dB at tt and 1.96 dB at fast_cold at the P1dB drive (power bench)
      - 1.4 mA tails clipped into the output stage's input of about 0.2 pF and 1.4 mS a side, with 0.35 V on 250 ohm loads
      - 3 mA tails (three Nx=10 a side), 125 ohm loads and 200 ohm degeneration, drop 0.36 dB at most
+   * - Driver's own gain drop 0.522 dB at slow_hot at the P1dB drive once the output stage and bias were simulated from their extraction, against 0.5 dB (power bench, extracted core)
+     - The drawn stage adds about 60 fF of wiring at each base, so the driver's 3 mA tails meet their current limit at a lower swing
+     - Degeneration raised to about 250 ohm gave 0.518 dB and loads cut to about 110 ohm gave 0.674 dB (same bench and corner). Loads raised to about 140 ohm (l = 0.8 um) give 0.369 dB and P1dB 7.41 dBm, since the same swing then needs less current
    * - The driver bench reported no 1 dB point (driver bench, every corner)
      - The widened driver stays within 0.9 dB up to 480 mV at its bases, the top of the old sweep
      - Sweep extended to 0.29 V of source amplitude, 1.3 to 2.4 dB past the 1 dB point

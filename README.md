@@ -81,7 +81,7 @@ Each analog block is an xschem leaf schematic in `cells/`, with the reason for e
 |---|---|---|
 | bias | cells/rigel_bias.sch | npn13G2 mirror fed from iref through an sg13_hv NMOS cascode, emitter-follower buffer, vb_in and vb_tail for the driver, a 0.49 mA current on vb_out for the output stage, damped on-chip vdd bypass, sg13_hv power-down switches with their gate inverters on vdd, an sg13_hv PMOS pull-up that holds the mirror's gate at vdd in power-down, sg13_hv PMOS headers that switch the driver rail (vdd_driver) and the follower's collector |
 | input match | cells/rigel_input_match.sch | series cap_cmim, shunt inductor, rppd base feeds from vb_in |
-| driver | cells/rigel_driver.sch | npn13G2 pair on split 3 mA tails with rppd degeneration between the emitters, 125 Ω rppd loads on vdd_driver, 50 kΩ from each emitter to ground |
+| driver | cells/rigel_driver.sch | npn13G2 pair on split 3 mA tails with rppd degeneration between the emitters, 140 Ω rppd loads on vdd_driver, 50 kΩ from each emitter to ground |
 | output stage | cells/rigel_output_stage.sch | class-AB npn13G2 common-emitter pair whose emitters share a tail node, coupling cap_cmim, a diode-connected npn13G2 fed from vb_out and referred to the tail that mirrors into the bases through 400 Ω rppd feeds, a bounded tail current (4.6 Ω rppd sink, 20 pF bypass and an npn13G2 clamp that takes vb_out once the tail passes about 0.1 V), hold clamps at the bases with slowed gate inverters |
 | balun | cells/rigel_balun.sch | lattice whose shunt inductor is centre-tapped across the collectors with its tap on vcc, a 2f0 common-mode trap (4 pF from each collector to a 0.113 nH inductor), DC block, damped vcc bypass |
 | inductors | spice/rigel_inductor.spice | lumped models with Q = 10 at 2.45 GHz and a separate metal DC resistance, plain and centre-tapped |
