@@ -44,8 +44,11 @@ rload  rfout 0 50
 
 xdut rfin_p rfin_n rfout en clk iref ready vdd vcc vlogic 0 rigel_drive
 
-* The step is capped at 50 ps: with the default step the slow_cold run stopped
-* with a time step too small in the follower while it woke after the glitch
+* Convergence aids: the step is capped at 50 ps and every node sees 1 Tohm to
+* ground. Without them the slow_cold run stopped with a time step too small in
+* the follower as its header closed during a wake.
+.option rshunt=1e12
+
 .control
 tran 0.1n 4.4u 0 0.05n
 write transitions.raw
