@@ -100,7 +100,7 @@ crossings: $(CROSSING_CORNERS:%=build/crossings/%.log)
 # A missed row still leaves its log; the record keeps failures too
 build/crossings/%.log: netlists rtl probes layout extracted
 	@mkdir -p $(@D)
-	-signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner $* --samples 0 --out build/crossings/$* > $@ 2>&1
+	-signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner $* --samples 0 -j 1 --out build/crossings/$* > $@ 2>&1
 	@grep -h "^row" $@ || { echo "no rows in $@"; exit 1; }
 
 # ------------------------------------------------------------------------------

@@ -2,7 +2,7 @@
 
 rigel-drive is a 2.45 GHz differential power-amplifier driver hard macro on IHP SG13G2 for a Bluetooth-class transmitter. It amplifies the transmitter's differential drive in two npn13G2 stages and combines the output pair into a single-ended 50 Ω pad through an on-chip lumped LC lattice balun, whose centre-tapped shunt inductor also feeds both collectors from the 0.85 V buck rail. A small SystemVerilog sequencer wakes the macro from power-down within 1 µs, so the transmitter can sleep between 625 µs slots.
 
-The signal path (input match, driver, output stage and balun) has been closed over the four corners on the schematic. The output stage compresses on a bounded tail current rather than on collector saturation, and the balun holds both collectors on equal, low loads at 2f0 and 3f0. The drawn core, the behavioural model and the sequencer's own bench come next.
+The signal path (input match, driver, output stage and balun) meets the specification at the four corners, with the output stage and the bias block drawn in Magic and simulated from their extraction. The output stage compresses on a bounded tail current with both collectors at least 0.3 V above ground, and the balun holds both collectors on equal, low loads at 2f0 and 3f0. The behavioural model, the sequencer's own bench and flow, and the datasheet come next.
 
 ## 1 Block diagram
 
@@ -105,11 +105,18 @@ The table below gives, for each corner of the power bench, the state at the P1dB
 
 The sequencer synchronises a rising en in two flip-flops, raises run_bias on the third clock edge, and raises run_output and ready six clock cycles later. A falling en clears every output at once, since en is the asynchronous reset. The hold clamps' gate inverters ramp over about 5 ns. The driver's header then opens its rail, and only after it do the power-down switches pull the bias to ground, while the follower's header opens with them. The output stage therefore turns off before the driver and bias collapse, and no collector stands at vdd while its emitter is at ground. On wake the switches release the bias within about 25 ns. The follower's header closes about 0.1 µs later, while iref charges, and the driver's header closes once a mirror of the bias current has charged its delay capacitor, well before run_output.
 
-The drawn core will be the output stage with its bias (rigel_output_stage and rigel_bias), laid out by a Magic Tcl script with common-centroid halves; the inductors stay outside it as models. Once it is drawn, its layout key is set in `signoff/rigel_drive.toml` itself, so that the sparam and power benches simulate the extracted core at every corner and the gain, P1dB, PAE and peak Vce rows are judged on the extraction, not on the schematic.
+### 4.2 Drawn core
+
+The output stage and the bias block are drawn by the Magic Tcl scripts in `layout/`, from kit PCells that `layout/devices.py` writes with KLayout. The inductors stay outside the core as models. The output pair and its mirror diode sit in one common-centroid npn13G2 row, with the collector and base routes mirrored between the halves. In the bias block the reference sits between the follower and Q3, the PMOS mirror is one row of fingers on a common gate, and the driver's header M18 is an array of five rows of 48 fingers beside the damped vdd bypass. `signoff/rigel_core.toml` checks both cells (DRC, LVS, C-only extraction) and runs one row on each cell alone. `signoff/rigel_drive.toml` names both layouts, so every bench simulates the two cells from their extraction, after `rigel/fingers.py` has merged the fingers that Magic extracts one by one. The table below gives the area and the extracted wiring capacitance of each cell (signoff run of signoff/rigel_core.toml, checks drc, lvs and pex).
+
+| Cell | Area | Wiring capacitance | Picture |
+|---|---|---|---|
+| rigel_output_stage | 36,065 µm² | 815 fF | doc/rigel_output_stage.png |
+| rigel_bias | 64,550 µm² | 1,906 fF | doc/rigel_bias.png |
 
 ## 5 Building and testing
 
-The project needs these tools on the machine: `signoff`, the sign-off command, which judges every figure against the specification's limits; xschem; ngspice with its d_cosim model and the Icarus library ivlng; Icarus Verilog; and Python 3 with NumPy and pytest. The kit is ihp-sg13g2 under `$PDK_ROOT`. Only a last line SIGNOFF PASS from `signoff run` is a sign-off; SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs these tools on the machine: `signoff`, the sign-off command, which judges every figure against the specification's limits; xschem; Magic, Netgen and KLayout for the drawn core; ngspice with its d_cosim model and the Icarus library ivlng; Icarus Verilog; and Python 3 with NumPy and pytest. The kit is ihp-sg13g2 under `$PDK_ROOT`. Only a last line SIGNOFF PASS from `signoff run` is a sign-off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
 | Command | What it does |
 |---|---|
@@ -117,8 +124,11 @@ The project needs these tools on the machine: `signoff`, the sign-off command, w
 | `make check` | the test command: pytest on the measurement code, then `signoff run signoff/rigel_drive.toml`, then prints `signoff/pending` |
 | `.ci/run` | installs what CI uses and runs `make check` |
 | `signoff sim signoff/rigel_drive.toml BENCH --corner tt --samples 0` | one bench at one corner, while designing |
+| `make layout` | writes the drawn cells' GDS under build/layout from the Magic scripts |
+| `make extracted` | extracts both drawn cells and merges their MOS fingers, for the benches |
+| `make -j4 crossings` | runs each block's bench at the four crossings outside CI (doc/crossings.rst) |
 
-xschem finds the project's symbols through `XSCHEM_USER_LIBRARY_PATH`, which the Makefile sets to `cells/`. To open a schematic by hand, run `XSCHEM_USER_LIBRARY_PATH=$PWD/cells xschem --rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc cells/rigel_driver.sch`.
+xschem finds the project's symbols through `XSCHEM_USER_LIBRARY_PATH`, which the Makefile sets to `cells/`. To open a schematic by hand, run `PDK=ihp-sg13g2 XSCHEM_USER_LIBRARY_PATH=$PWD/cells xschem --rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc cells/rigel_driver.sch`; the kit's xschemrc needs PDK to find its device symbols.
 
 ## 6 Benches
 
