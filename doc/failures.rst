@@ -123,7 +123,10 @@ layout section gives its own source.
      - M4 of 4 um by 0.4 um with R7 kept. pd crosses 0.7 V 33 ns after run_bias at slow_cold and 18 ns at fast_cold, after the driver's rail has fallen to 10 % (23 and 14 ns), and reaches 1.33 V in the glitch at slow_cold
    * - Transitions bench stopped with a time step too small at slow_cold, three times. With M33 and the 4 um M4 it stopped at 3.489 us in a driver tail (xq7), 343 ns into the fifth wake. With M33 alone it stopped at 4.083 us in the follower, in the wake after the glitch. With M33, the 4 um M4 and the former estimated wire loads it stopped at 0.520 us in xq7, in the first wake. The schematic before M33 ran through in the bench's own deck, 1.297 V at most. The extracted bias had not finished when signoff's 30 minute limit ran out
      - In every wake at slow_cold vb_tail is up 165 ns after run_bias, while the driver's header closes only at 270 ns, so the driver's tails stand in deep saturation at -40 C with their collectors near 15 mV. The first stop came in a state that matched the wake before it within 3 mV, so the stop is numerical and moves with small changes to the circuit
-     - Open. The fast_cold run is not affected (1.407 V), and the system bench runs through the same wake at slow_cold (wake-up 0.579 us)
+     - The node shunt and step cap of the next row. The fast_cold run was not affected (1.407 V on the schematic)
+   * - Time step too small in the follower Q1 while it woke, once the output stage and bias were simulated from their extraction: at 0.489 us in the transitions bench at slow_cold and at 0.4585 us in the system bench at tt. Capping the step at 20 ps moved the stop to 82 ns, and gmin at 1e-10 moved it to 0.4585 us
+     - Numerical. The follower saturates while its header closes, and the extraction's wiring capacitance at its nodes makes the edge stiff at the solver's default settings
+     - Both wake benches give every node 1 Tohm to ground (option rshunt), and the transitions bench also caps its step at 50 ps. The transitions bench then ran through at slow_cold, 1.279 V at most, in 16 minutes
 
 The rows below come from a rework that bounded the output pair's DC current
 by a sense device per side on vb_out instead of the tail clamp QL. It lifted
