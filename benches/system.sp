@@ -21,9 +21,10 @@ xdut rfin_p rfin_n rfout en clk iref ready vdd vcc vlogic 0 rigel_drive
 
 .save v(src_p) v(src_n) v(rfout) v(en) v(vlogic)
 
-* Every node sees 1 Tohm to ground. Without it the run on the extracted core
-* stopped with a time step too small in the follower as its header closed.
-.option rshunt=1e12
+* Trapezoidal integration and 1 Tohm from every node to ground. With gear
+* alone, or with a 20 ps step, the run on the extracted core stopped with a
+* time step too small in the follower as its header closed.
+.option rshunt=1e12 method=trap
 
 .control
 tran 5p 1.25u 0 40p

@@ -13,7 +13,9 @@ part in it and were given only the specification and the plan. They worked
 concrete cases by hand and ran no simulation. A second reading of the plan and
 the specification added case S1. Each finding below held for the plan and was
 fixed in it or in the design. The table gives the test or run that covers each
-finding and what that run showed, all on the schematic.
+finding and what that run showed. Figures marked extracted core come from the
+four locked corners with the output stage and bias simulated from their
+extraction; the others come from the schematic.
 
 .. list-table:: Review findings
    :header-rows: 1
@@ -48,12 +50,12 @@ finding and what that run showed, all on the schematic.
      - fast_cold, vcc 0.9 V: the knee is only 0.12 to 0.17 V, so a knee-limited stage peaks at 1.62 to 1.66 V
      - blocks vce_peak
      - Per-collector swing window at P1dB, at least 0.45 V at slow_hot and at most 0.65 V at fast_cold
-     - power bench at fast_cold (row vce_peak) and the crossing fast, cold, 0.9 V, 3 dB past P1dB, outside CI. Ran at all four corners: 1.398 V at fast_cold with 0.51 V of collector swing, and 1.437 V at most over 5 mismatch samples. The crossing outside CI has not been run
+     - power bench at fast_cold (rows vce_peak, vce_peak_mismatch and vce_overdrive, the last 3 dB past P1dB at 0.9 V) on the extracted core: 1.355 V at P1dB, 1.424 V at most over 5 mismatch samples and 1.429 V 3 dB past P1dB
    * - R6
      - fast_cold at P1dB drive, en falling or a 20 ns en glitch: a clamp that cuts the stage in 0.1 ns kicks the collectors 0.5 to 0.7 V above vcc
      - breaks the 1.6 V rule unseen
      - The hold clamps' gate inverters ramp over about 5 ns, and the power-down switches turn on later still
-     - transitions bench, row transition_vce (peak Vce of every npn13G2 at most 1.6 V, en falling at four RF phases and a 20 ns glitch). Ran at all four corners: 1.684 V at fast_cold and 1.534 V at tt, both on the driver pair in power-down (cases L4 and L5), a listed miss. The output pair stays within its steady swing
+     - transitions bench, row transition_vce (peak Vce of every npn13G2 at most 1.6 V, en falling at four RF phases and a 20 ns glitch), on the extracted core: 1.356, 1.265, 1.260 and 1.510 V at tt, slow_cold, slow_hot and fast_cold, after the power-down headers and emitter pull-downs of L4 and L5
    * - R7
      - slow_cold during hold: the follower feeds both ballast resistors into the hold clamps and, without a cascode, the reference reaches 1.62 V
      - breaks the 1.6 V rule unseen
@@ -78,16 +80,18 @@ finding and what that run showed, all on the schematic.
      - Gain, P1dB, PAE and peak Vce are required extracted at every corner, but the plan ran only one row on the extracted core. A schematic at 6.2 dBm at slow_hot with 0.4 dB of layout loss would ship at 5.8 dBm while every row passes
      - blocks p1db and three more rows
      - Once the core is drawn, its layout key is set in the main configuration, so that the sparam and power benches simulate the extracted output stage and bias at all four corners. Their run time is budgeted for that
-     - Not built yet: the core is not drawn. The case stands in the pending list until it is
+     - Built. signoff/rigel_drive.toml names both drawn cells, so every bench simulates them from their extraction at every corner. gain 16.83 dB, P1dB 7.41 dBm, PAE 19.86 % (all at slow_hot) and peak Vce 1.355 V (fast_cold) at worst
 
 2 Findings of the first landing
 -------------------------------
 
-The first whole circuit was reviewed as it landed. The findings below bear on
-the signal path. Each figure comes from the schematic, on the power bench at
-all four corners unless another bench is named.
+The first whole circuit was reviewed as it landed. Every figure below comes
+from the four locked corners with the output stage and the bias block
+simulated from their extraction (signoff sim of every bench of
+signoff/rigel_drive.toml, with its mismatch samples), unless another source is
+named. The crossings are those of doc/crossings.rst.
 
-.. list-table:: First-landing findings on the signal path
+.. list-table:: First-landing findings
    :header-rows: 1
    :widths: 5 30 10 25 30
 
@@ -100,17 +104,37 @@ all four corners unless another bench is named.
      - tt and fast_cold at the P1dB drive: both collectors sit at 0.20 to 0.23 V for a third of every cycle, and coln peaks at 1.781 V at fast_cold
      - blocks vce_peak
      - The pair's DC current is bounded at a shared tail (4.6 ohm sink, 20 pF, clamp QL through level shift QX) with the mirror diode referred to the tail, so the stage compresses on current
-     - Lower trough at P1dB 0.349 V or more, peak Vce 1.398 V at most, P1dB within 0.9 dB of the saturated output at every corner. The trough and symmetry figures are printed but have no row yet
+     - power bench at the four corners on the extracted core (rows collector_trough, vce_peak and pair_vce_trough): collector trough to ground 0.346 V at least (tt), peak Vce 1.355 V at most (fast_cold). The pair's own Vce (collector to tail) still falls to 0.194 V at tt (0.194 to 0.233 V over the corners), under the 0.3 V of the row pair_vce_trough, which stands in the pending list with three recorded attempts (Design failures, section 1)
    * - L2
      - Any corner: coln sees 0.29 pF and a series 0.85 pF, colp 2.33 pF, so 2f0 and 3f0 loads differ and HD3 is -15 to -22 dBc
      - blocks vce_peak, stretch hd3
      - 2f0 common-mode trap (4 pF from each collector to 0.113 nH), lattice retuned for equal 3f0 loads and the same 44 ohm at every MIM corner
-     - Peak above DC against trough below DC within 0.056 V, HD3 -39.0 dBc or lower, balun bench common mode 1.4 to 2.8 ohm at 2f0. Balun loss 1.42 to 1.49 dB, above the 1.0 dB budget of the plan
+     - power bench on the extracted core, row collector_symmetry (peak above DC against trough below DC within 0.1 V): 0.049 V at most (tt), HD3 -39.6 dBc or lower. Balun bench: common mode 1.4 to 2.8 ohm at 2f0, loss 1.42 to 1.49 dB, above the 1.0 dB budget of the plan
    * - L3
      - P1dB spreads 4.25 dB over the corners, 6.10 dBm at slow_hot, where the driver sets P1dB
      - blocks p1db at a crossing
-     - Driver tails 1.4 to 3 mA a side with 125 ohm loads and 200 ohm degeneration, vb_in ratio 1.53 to 1.40, base feeds 700 to 400 ohm
-     - P1dB 7.47 dBm (slow_hot) to 9.20 dBm (fast_cold), spread 1.73 dB, driver drop 0.36 dB at most. A 40 mV drop on the driver loads, as a supply switch would add, moves slow_hot P1dB by 0.02 dB (scratch run). The passives-against-transistors crossing has not been run
+     - Driver tails 1.4 to 3 mA a side with 200 ohm degeneration and loads of 140 ohm, vb_in ratio 1.53 to 1.40, base feeds 700 to 400 ohm
+     - power bench on the extracted core: P1dB 7.41 dBm (slow_hot) to 9.28 dBm (fast_cold), spread 1.87 dB, driver drop 0.37 dB at most (slow_hot). The crossings (doc/crossings.rst) give 7.69 dBm at least (slow transistors with fast passives)
+   * - L4
+     - fast_cold in power-down: the driver pair and the bias follower hang on vdd through their loads with their bases at ground, so each holds the full 1.6 V of vdd
+     - breaks the 1.6 V rule
+     - sg13_hv PMOS headers on the driver's loads (M18, 2400 um) and on the follower's collector (M20), open in power-down, each with an NMOS keeper to ground
+     - transitions bench (row transition_vce) at the four corners on the extracted core, with the package model: 1.356, 1.265, 1.260 and 1.510 V at tt, slow_cold, slow_hot and fast_cold, the highest on the driver pair. The powerdown bench gives 33 nA at most at 85 C and the top supplies (fast_cold)
+   * - L5
+     - slow_cold, en falling: the tails switch off before the driver's bases fall, so the bases pull the floating emitters below ground while the collectors sit at vdd, 1.555 V at 1.4 V of vdd and 1.631 V at fast_cold
+     - breaks the 1.6 V rule
+     - 50 kohm of rppd from each driver emitter to ground, and the driver's header opened before the bias switches pull vb_in and vb_tail down
+     - transitions bench at the four corners, as for L4, and at the slow, cold, 1.6 V crossing: 1.470 V at slow_cold_top and 1.536 V at fast_slowpassive_cold, the highest of the four crossings
+   * - L6
+     - Every leaf schematic is a grid of unconnected devices joined only by net labels
+     - readability
+     - The five leaf cells redrawn in xschem with wires, signal left to right, supplies up, ground down, and each size's reason beside its device
+     - Each redrawn cell's netlist was compared with the one before, device by device with values and nets, sorted: equal for all five. The estimated wire loads of the two drawn cells were later taken out, once their extraction replaced them, and that change alone was compared in the same way
+   * - L7
+     - rigel_bias as sized: rppd of 0.4 um length (Rppd.e) and 82 um cap_cmim (MIM.g), eight DRC errors
+     - blocks the drawn core
+     - Damping resistors at l = 0.5 um, and each bypass capacitor as two 58 um cap_cmim
+     - signoff run of signoff/rigel_core.toml (checks drc, lvs and pex): zero DRC errors and an LVS match on both drawn cells
 
 3 Findings of the power-down review
 -----------------------------------
@@ -146,3 +170,62 @@ at 1.5 us after the wake, rises again at 6.6 us and glitches low for 20 ns at
      - none shown
      - M25's gate is left on pd
      - transitions bench at fast_cold. Before M33 and the new M4, in the bench's own deck, Q1 peaked at 0.912 V during a wake and at 0.879 V in power-down, 67 ns after en fell. Now it peaks at 1.061 V, 33 ns after each fall of en, because pd pulls the bias down sooner. The worst device is still the driver pair, 1.407 V (1.408 V before)
+   * - P4
+     - vdd ramping with en low or vlogic absent: below about 1 V of vdd, pd has not yet risen, so the bias starts from the iref current, the follower's header closes, and iref reaches 1.926 V at slow_cold, 74 mV under its compliance
+     - hazard
+     - The 4 um M4 of P2 lifts pd sooner. In the reviewer's deck, pd then passes 0.7 V at 0.82 and 0.71 V of vdd and the vdd current stays under 19 uA
+     - Not run on the project's design. A vdd ramp with en low is not yet a bench case, and stands in the pending list
+   * - P5
+     - M20 given as 20 um by 0.4 um with no finger count, while the hv model card is valid from 0.3 to 10 um a finger
+     - minor
+     - M20 is drawn as four fingers of 5 um
+     - The schematic and the LVS match of the drawn bias block (signoff/rigel_core.toml)
+
+4 Findings of the output-stage review
+-------------------------------------
+
+The change to the output stage, the balun and the driver (tail clamp, 2f0
+trap, retuned lattice, split driver tails) was given, with the specification,
+to a reviewer who had no part in it and who built stand-in decks from the kit's
+models. Each case was then repeated on the project's own benches, whose
+figures are the ones below.
+
+.. list-table:: Output-stage review findings
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - O1
+     - QL's threshold scales with VT, so at -40 C it takes bias from near idle. The reviewer's deck gave P1dB 5.15 dBm at slow_cold and 5.40 dBm at slow_cold with the top rails
+     - blocks p1db
+     - None needed on the project's design
+     - Not reproduced. power bench on the extracted core: 7.58 dBm at slow_cold, and 8.15 dBm at the slow, cold, top-supply crossing
+   * - O2
+     - The pair's own Vce (collector to tail) falls to 0.2 V at P1dB, although each collector stays above 0.35 V to ground, so the pair reaches the knee
+     - degrades margin
+     - A rework that bounded the current by a sense device per side lifted it to 0.303 V or more, but left P1dB at 6.12 dBm at slow_hot and 5.84 dBm at a crossing, and was not kept (Design failures, section 1)
+     - Confirmed. Row pair_vce_trough on the power bench, 0.194 V at tt (0.194 to 0.233 V over the corners) on the extracted core, in the pending list with its three attempts
+   * - O3
+     - The 2f0 trap returns to ground while the emitters return through the tail, so the pair sees 3.3 to 5.8 ohm at 2f0 and the tail ripples about 25 mV
+     - degrades margin
+     - Not changed. Returning the trap to the tail was simulated: the tail ripple fell from 23.4 to 2.7 mV, but the pair's Vce trough at tt rose only from 0.201 to 0.219 V, against a new pin on two cells, the top level and the drawn stage
+     - power bench at tt on a trial netlist of the schematic, recorded in Design failures, section 1
+   * - O4
+     - The current bound does not hold past P1dB: vcc current rises to 32 to 36 mA at +5 to +14 dB of overdrive
+     - hazard
+     - None. Peak Vce 3 dB past P1dB is a row (vce_overdrive)
+     - power bench at fast_cold on the schematic: vcc current 27.9, 30.3, 32.1, 33.6, 34.5 and 34.9 mA at 0, 2, 4, 6, 8 and 10 dB past the P1dB input. vce_overdrive on the extracted core: 1.429 V at most (fast_cold)
+   * - O5
+     - Every npn13G2 instance has about 10 % of area sigma whatever its Nx, so the single QD and the bias block's single reference dominate the quiescent spread: 19.84 mW over 10 samples at tt against 20 mW
+     - degrades margin
+     - Not changed in the kept design. QD as nine units and a two-unit reference gave 19.79 mW at most, in the rework that was not kept
+     - quiescent bench at tt over 10 fixed-seed samples on the extracted core (row quiescent_mismatch): 19.29 mW at most, 13.53 mW at least
+   * - O6
+     - slow_hot: vb_in at 1.40 Vbe puts the driver's emitters near 0.31 V, and its tails saturate just past P1dB
+     - degrades margin
+     - Driver loads raised from 125 to about 140 ohm, so the same swing needs less of the tail current
+     - power bench on the extracted core, row driver_linearity: 0.37 dB at most (slow_hot)

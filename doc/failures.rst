@@ -126,7 +126,7 @@ layout section gives its own source.
      - The node shunt and step cap of the next row. The fast_cold run was not affected (1.407 V on the schematic)
    * - Time step too small in the follower Q1 while it woke, once the output stage and bias were simulated from their extraction: at 0.489 us in the transitions bench at slow_cold and at 0.4585 us in the system bench at tt. Capping the step at 20 ps moved the stop to 82 ns, and gmin at 1e-10 moved it to 0.4585 us
      - Numerical. The follower saturates while its header closes, and the extraction's wiring capacitance at its nodes makes the edge stiff at the solver's default settings
-     - Both wake benches give every node 1 Tohm to ground (option rshunt), and the transitions bench also caps its step at 50 ps. The transitions bench then ran through at slow_cold, 1.279 V at most, in 16 minutes
+     - Both wake benches give every node 1 Tohm to ground (option rshunt). The transitions bench also caps its step at 50 ps, and then ran through at slow_cold, 1.279 V at most, in 16 minutes. The system bench still stopped at 0.4585 us at slow_hot with the shunt alone and with a 20 ps step, and runs through with trapezoidal integration as well (wake-up 0.576 us at slow_hot, in 9 minutes)
 
 The rows below come from a rework that bounded the output pair's DC current
 by a sense device per side on vb_out instead of the tail clamp QL. It lifted

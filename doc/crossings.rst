@@ -1,0 +1,200 @@
+.. ============================================================================
+..  crossings.rst  Corner crossings outside CI and their results
+.. ============================================================================
+
+Corner crossings
+================
+
+1 Crossings
+-----------
+
+The four locked corners pair slow transistors with slow passives and fast
+with fast. The crossings below take the combinations that the specification's
+ranges also allow. They are defined in crossings/rigel_crossings.toml and run
+outside CI by ``make -j4 crossings``, which runs each block's bench once at
+each crossing with the output stage and the bias block simulated from their
+extraction.
+
+.. list-table:: Crossing corners
+   :header-rows: 1
+   :widths: 25 15 15 15 10 10 10
+
+   * - Crossing
+     - MOS
+     - Passives
+     - npn13G2
+     - vdd
+     - vcc
+     - Temperature
+   * - slow_cold_top
+     - ss
+     - wcs
+     - wcs
+     - 1.6 V
+     - 0.9 V
+     - -40 C
+   * - fast_hot_low
+     - ff
+     - bcs
+     - bcs
+     - 1.4 V
+     - 0.8 V
+     - 85 C
+   * - fast_slowpassive_cold
+     - ff
+     - wcs
+     - bcs
+     - 1.6 V
+     - 0.9 V
+     - -40 C
+   * - slow_fastpassive_hot
+     - ss
+     - bcs
+     - wcs
+     - 1.4 V
+     - 0.8 V
+     - 85 C
+
+The fast, cold, 0.9 V case at 3 dB past P1dB is the locked row vce_overdrive
+at fast_cold, run in CI (1.429 V on the extracted core), and the power bench
+prints the same figure at each crossing below.
+
+2 Results
+---------
+
+The table gives every figure of the run ``make -j4 crossings`` on the design
+of this release (each crossing as ``signoff sim crossings/rigel_crossings.toml
+inductor balun bias_loop driver sparam power tail_step transitions powerdown
+quiescent --corner CROSSING --samples 0 -j 1``). Each figure was read from the
+run's log. The powerdown figures are set at 85 C and the top supplies by their
+rows, whatever the crossing.
+
+.. list-table:: Figures at the crossings, extracted core
+   :header-rows: 1
+   :widths: 32 17 17 17 17
+
+   * - Figure (bench)
+     - slow_cold_top
+     - fast_hot_low
+     - fast_slowpassive_cold
+     - slow_fastpassive_hot
+   * - Gain at 2.45 GHz (sparam)
+     - 18.29 dB
+     - 18.66 dB
+     - 19.69 dB
+     - 17.31 dB
+   * - S11 (sparam)
+     - -13.76 dB
+     - -15.10 dB
+     - -14.33 dB
+     - -16.25 dB
+   * - Stability factor mu (sparam)
+     - 1.022
+     - 1.016
+     - 1.022
+     - 1.016
+   * - P1dB (power)
+     - 8.15 dBm
+     - 9.17 dBm
+     - 8.50 dBm
+     - 7.69 dBm
+   * - PAE at P1dB (power)
+     - 20.0 %
+     - 24.9 %
+     - 21.4 %
+     - 20.4 %
+   * - Peak Vce at P1dB (power)
+     - 1.352 V
+     - 1.230 V
+     - 1.312 V
+     - 1.237 V
+   * - Peak Vce 3 dB past P1dB (power)
+     - 1.412 V
+     - 1.253 V
+     - 1.406 V
+     - 1.255 V
+   * - Driver's own gain drop (power)
+     - -0.36 dB
+     - 0.47 dB
+     - -0.29 dB
+     - 0.47 dB
+   * - Lower collector trough (power)
+     - 0.429 V
+     - **0.295 V, missed**
+     - 0.404 V
+     - 0.361 V
+   * - Pair's own Vce trough (power)
+     - **0.279 V, missed**
+     - **0.156 V, missed**
+     - **0.251 V, missed**
+     - **0.241 V, missed**
+   * - Peak-to-trough symmetry (power)
+     - 0.010 V
+     - 0.076 V
+     - 0.011 V
+     - 0.030 V
+   * - HD3 (power)
+     - -37.9 dBc
+     - -34.6 dBc
+     - -35.1 dBc
+     - -43.4 dBc
+   * - Peak Vce through power-down (transitions)
+     - 1.470 V
+     - 1.267 V
+     - 1.536 V
+     - 1.267 V
+   * - Overshoot after the drive step (tail_step)
+     - 1.96 dB
+     - 0.90 dB
+     - 1.02 dB
+     - 1.89 dB
+   * - Settling after the drive steps (tail_step)
+     - 24.7 ns
+     - 9.6 ns
+     - 19.4 ns
+     - 20.6 ns
+   * - Bias loop phase margin (bias_loop)
+     - 55.5 deg
+     - 57.8 deg
+     - 48.2 deg
+     - 69.0 deg
+   * - Quiescent power (quiescent)
+     - 16.07 mW
+     - 16.35 mW
+     - 16.00 mW
+     - 16.01 mW
+   * - Power-down current (powerdown)
+     - 2.9 nA
+     - 33.0 nA
+     - 33.0 nA
+     - 2.9 nA
+   * - Balun imbalance (balun)
+     - 1.07 %
+     - 1.56 %
+     - 1.07 %
+     - 1.56 %
+   * - Driver's own 1 dB point (driver)
+     - 925 mV
+     - 685 mV
+     - 904 mV
+     - 674 mV
+   * - Centre-tapped inductor Q (inductor)
+     - 9.95
+     - 9.95
+     - 9.95
+     - 9.95
+
+Every block works at every crossing, and every row of the specification is met
+there. Two own rows are missed. The pair's own Vce trough misses at every
+crossing, as at the locked corners, and stands in the pending list with its
+attempts. At fast_hot_low the lower collector trough is 5 mV under its 0.3 V
+row, because the fast hot devices carry the most current into the 0.8 V rail.
+That case stands in the pending list as crossing_fast_hot_low. The highest
+peak Vce through power-down, 1.536 V at fast_slowpassive_cold, is on the
+driver pair and leaves 64 mV to the 1.6 V rule.
+
+An earlier run of the same crossings, on the design before the drawn core was
+simulated from its extraction, stopped in the transitions bench at
+slow_cold_top with a time step too small in the follower (Design failures,
+section 1), and gave a driver drop of 0.503 dB at fast_hot_low against 0.5 dB.
+The node shunt in the wake benches and the driver's 140 ohm loads mended both.

@@ -23,38 +23,42 @@ The signal path and the control path are shown below.
 
 ## 2 Results
 
-The figures below come from single-bench runs, `signoff sim signoff/rigel_drive.toml BENCH --corner CORNER --samples 0`, at each of the four corners, and are simulated on the schematic, since nothing is drawn yet. The whole sign-off run has not been repeated for them. The typical corner is tt with vdd 1.5 V, vcc 0.85 V, vlogic 1.2 V and 27 C, and the worst column gives the worst of the four corners (powerdown at 85 C and the top supplies). Rows that are not met stand in `signoff/pending`.
+The figures below come from one run of every bench of `signoff/rigel_drive.toml` at the four corners, with its mismatch samples (`signoff sim signoff/rigel_drive.toml BENCHES -j 5`), on this release's design. The output stage and the bias block are simulated from their extraction, the other cells from their schematics, so the source column reads extraction. The system bench was run on its own at each corner once it had been given trapezoidal integration (`signoff sim ... system --corner C`). The typical corner is tt with vdd 1.5 V, vcc 0.85 V, vlogic 1.2 V and 27 C, and the worst column gives the worst of the four corners (powerdown at 85 C and the top supplies). Rows that are not met stand in `signoff/pending`, and the crossings outside the locked corners are in `doc/crossings.rst`.
 
 | Figure | Bench | Typical | Worst corner | Limit | Source | Status |
 |---|---|---|---|---|---|---|
-| small-signal gain at 2.45 GHz | sparam | 18.56 dB | 16.88 dB, slow_hot | ≥ 12 dB | schematic | met |
-| S11 at 2.45 GHz | sparam | −29.28 dB | −13.15 dB, slow_hot | ≤ −10 dB (stretch) | schematic | met |
-| stability factor µ, 0.1 to 20 GHz | sparam | 1.019 | 1.016, fast_cold | ≥ 1 (own) | schematic | met |
-| gain over 10 mismatch samples, tt | sparam | 17.79 dB lowest | | ≥ 12 dB | schematic | met |
-| output P1dB at the pad | power | 9.09 dBm | 7.47 dBm, slow_hot | ≥ 6 dBm | schematic | met |
-| P1dB spread over the four corners | power | 1.73 dB | | | schematic | |
-| PAE at P1dB | power | 23.8 % | 20.0 %, slow_hot | ≥ 12 % | schematic | met |
-| peak Vce of every npn13G2 at P1dB | power | 1.359 V | 1.398 V, fast_cold | ≤ 1.6 V | schematic | met |
-| peak Vce at P1dB over 5 mismatch samples, fast_cold | power | 1.437 V highest | | ≤ 1.6 V | schematic | met |
-| HD3 at P1dB | power | −46.0 dBc | −39.0 dBc, fast_cold | ≤ −30 dBc (stretch) | schematic | met |
-| driver's own gain drop at the P1dB drive | power | 0.06 dB | 0.36 dB, slow_hot | ≤ 0.5 dB (own) | schematic | met |
-| DC drop from vcc to each collector at P1dB | power | 3.4 mV | 3.4 mV, tt | ≤ 30 mV (own) | schematic | met |
-| collector swing imbalance at P1dB | power | 0.31 % | 1.67 %, slow_hot | ≤ 5 % (own) | schematic | met |
-| lower collector trough at P1dB | power | 0.349 V | 0.349 V, tt | | schematic | |
-| peak above DC against trough below DC, larger collector | power | 0.056 V | 0.056 V, tt | | schematic | |
+| small-signal gain at 2.45 GHz | sparam | 18.51 dB | 16.83 dB, slow_hot | ≥ 12 dB | extraction | met |
+| S11 at 2.45 GHz | sparam | −30.0 dB | −13.24 dB, slow_hot | ≤ −10 dB (stretch) | extraction | met |
+| stability factor µ, 0.1 to 20 GHz | sparam | 1.019 | 1.016, fast_cold | ≥ 1 (own) | extraction | met |
+| gain over 10 mismatch samples, tt | sparam | 16.99 dB lowest | | ≥ 12 dB | extraction | met |
+| output P1dB at the pad | power | 9.06 dBm | 7.41 dBm, slow_hot | ≥ 6 dBm | extraction | met |
+| P1dB spread over the four corners | power | 1.87 dB | | | extraction | |
+| PAE at P1dB | power | 23.7 % | 19.9 %, slow_hot | ≥ 12 % | extraction | met |
+| peak Vce of every npn13G2 at P1dB | power | 1.308 V | 1.355 V, fast_cold | ≤ 1.6 V | extraction | met |
+| peak Vce at P1dB over 5 mismatch samples, fast_cold | power | 1.424 V highest | | ≤ 1.6 V (own) | extraction | met |
+| peak Vce 3 dB past P1dB | power | 1.334 V | 1.429 V, fast_cold | ≤ 1.6 V (own) | extraction | met |
+| HD3 at P1dB | power | −46.8 dBc | −39.6 dBc, fast_cold | ≤ −30 dBc (stretch) | extraction | met |
+| driver's own gain drop at the P1dB drive | power | 0.05 dB | 0.37 dB, slow_hot | ≤ 0.5 dB (own) | extraction | met |
+| DC drop from vcc to each collector at P1dB | power | 2.8 mV | 3.4 mV, fast_cold | ≤ 30 mV (own) | extraction | met |
+| collector swing imbalance at P1dB | power | 0.35 % | 1.69 %, slow_hot | ≤ 5 % (own) | extraction | met |
+| lower collector trough at P1dB | power | 0.346 V | 0.346 V, tt | ≥ 0.3 V (own) | extraction | met |
+| output pair's own Vce trough, collector to tail | power | 0.194 V | 0.194 V, tt | ≥ 0.3 V (own) | extraction | missed, pending |
+| peak above DC against trough below DC | power | 0.049 V | 0.049 V, tt | ≤ 0.1 V (own) | extraction | met |
+| overshoot after a drive step to +3 dBm | tail_step | 1.42 dB | 2.04 dB, slow_cold | ≤ 3 dB (own) | extraction | met |
+| settling after the drive steps | tail_step | 13.7 ns | 26.8 ns, slow_cold | ≤ 40 ns (own) | extraction | met |
 | balun swing imbalance, balun alone | balun | 0.28 % | 1.46 %, fast_cold | ≤ 5 % (own) | schematic | met |
 | balun loss, differential load, common mode at f0 and 2f0 | balun | 1.45 dB, 43.9 Ω, 4.3 Ω, 1.9 Ω | 1.49 dB, slow_hot | | schematic | |
-| centre-tapped inductor Q at 2.45 GHz | inductor | 9.95, 0.49 Ω a half | | 9.5 to 10.5 (own) | schematic | met |
-| driver's own 1 dB point at its bases | driver | 797 mV | 732 mV, slow_hot | ≥ 340 mV (own stretch) | schematic | met |
-| bias loop phase margin | bias_loop | 58.7° at 53 MHz | 50.4°, fast_cold | ≥ 45° | schematic | met |
-| whole-circuit gain after wake-up, −20 dBm | system | 19.42 dB | 17.78 dB, slow_hot | ≥ 12 dB | schematic | met |
-| wake-up, en rising to within 1 dB of final | system | 0.576 µs | 0.579 µs, slow_cold | ≤ 1 µs | schematic | met |
-| peak Vce through power-down, hold and release | transitions | 1.534 V | 1.684 V, fast_cold | ≤ 1.6 V (own) | schematic | missed at fast_cold |
-| power-down current, both RF rails | powerdown | 9.2 nA | 33.1 nA, fast_cold | ≤ 2 µA | schematic | met |
-| power-down current with vlogic at 0 | powerdown | 9.2 nA | 33.1 nA, fast_cold | ≤ 2 µA (own) | schematic | met |
-| quiescent power, both RF rails | quiescent | 16.34 mW | 19.58 mW, worst of 10 mismatch samples | ≤ 20 mW | schematic | met |
+| centre-tapped inductor Q at 2.45 GHz | inductor | 9.95, 0.49 Ω a half | | 9.5 to 10.5 (own) | model | met |
+| driver's own 1 dB point at its bases | driver | 797 mV | 726 mV, slow_hot | ≥ 340 mV (own stretch) | extraction | met |
+| bias loop phase margin | bias_loop | 58.2° at 52 MHz | 49.6°, fast_cold | ≥ 45° | extraction | met |
+| whole-circuit gain after wake-up, −20 dBm | system | 19.38 dB | 17.75 dB, slow_hot | ≥ 12 dB | extraction | met |
+| wake-up, en rising to within 1 dB of final | system | 0.576 µs | 0.580 µs, slow_cold | ≤ 1 µs | extraction | met |
+| peak Vce through power-down, hold and release | transitions | 1.356 V | 1.510 V, fast_cold | ≤ 1.6 V (own) | extraction | met |
+| power-down current, both RF rails | powerdown | 9.2 nA | 33.0 nA, fast_cold | ≤ 2 µA | extraction | met |
+| power-down current with vlogic at 0 | powerdown | 9.2 nA | 33.0 nA, fast_cold | ≤ 2 µA (own) | extraction | met |
+| quiescent power, both RF rails | quiescent | 16.33 mW | 19.29 mW, worst of 10 mismatch samples | ≤ 20 mW | extraction | met |
 
-The quiescent power exceeds the first-cut budget of about 12 mW. The driver draws 5.8 mA, so that it swings the output stage's input linearly, and the output pair idles near 4 mA a side for its gain at slow_hot.
+The quiescent power exceeds the first-cut budget of about 12 mW. The driver draws 5.8 mA, so that it swings the output stage's input linearly, and the output pair idles near 4 mA a side for its gain at slow_hot. The output pair's own Vce reaches the knee at P1dB although each collector stays above 0.3 V to ground, because the tail rises by about 0.13 V. A current bound that kept the pair above 0.3 V cost 1.3 dB of P1dB at slow_hot and missed 6 dBm at a crossing, so it was not kept (doc/failures.rst, section 1).
 
 ## 3 Ports
 
@@ -94,14 +98,14 @@ The output pair's emitters share a tail node that sinks through 4.6 Ω of rppd t
 
 The balun holds both collectors on the same harmonic loads. A 4 pF capacitor from each collector meets a 0.113 nH inductor to ground, which resonates their common mode at 2f0 (1.4 to 2.8 Ω) and carries no differential current. The lattice is tuned around it for 44 Ω differential at every MIM corner and for 3f0 loads under 6 Ω at both collectors, at 1.45 dB of loss.
 
-The table below gives, for each corner of the power bench, the state at the P1dB drive. At every corner the output stage's bounded tail current sets P1dB, within 0.9 dB of the saturated output, and the driver's own gain has fallen by at most 0.36 dB (slow_hot).
+The table below gives, for each corner of the power bench, the state at the P1dB drive with the output stage and bias simulated from their extraction (the run of section 2). The driver's own gain has fallen by at most 0.37 dB (slow_hot).
 
-| Corner | P1dB | Saturated output | vcc current | Tail | Driver's own drop |
-|---|---|---|---|---|---|
-| tt | 9.09 dBm | 9.45 dBm | 28.9 mA | 0.133 V | 0.06 dB |
-| slow_cold | 7.58 dBm | 8.42 dBm | 23.5 mA | 0.117 V | −0.31 dB |
-| slow_hot | 7.47 dBm | 7.94 dBm | 24.3 mA | 0.122 V | 0.36 dB |
-| fast_cold | 9.20 dBm | 10.31 dBm | 28.2 mA | 0.120 V | −0.06 dB |
+| Corner | P1dB | vcc current | Driver's own drop |
+|---|---|---|---|
+| tt | 9.06 dBm | 28.8 mA | 0.05 dB |
+| slow_cold | 7.58 dBm | 23.6 mA | −0.34 dB |
+| slow_hot | 7.41 dBm | 24.2 mA | 0.37 dB |
+| fast_cold | 9.28 dBm | 28.3 mA | −0.06 dB |
 
 The sequencer synchronises a rising en in two flip-flops, raises run_bias on the third clock edge, and raises run_output and ready six clock cycles later. A falling en clears every output at once, since en is the asynchronous reset. The hold clamps' gate inverters ramp over about 5 ns. The driver's header then opens its rail, and only after it do the power-down switches pull the bias to ground, while the follower's header opens with them. The output stage therefore turns off before the driver and bias collapse, and no collector stands at vdd while its emitter is at ground. On wake the switches release the bias within about 25 ns. The follower's header closes about 0.1 µs later, while iref charges, and the driver's header closes once a mirror of the bias current has charged its delay capacitor, well before run_output.
 
