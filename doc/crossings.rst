@@ -85,7 +85,7 @@ are set at 85 C and the top supplies by their rows, whatever the crossing.
      - fast_hot_low
      - fast_slowpassive_cold
      - slow_fastpassive_hot
-   * - Gain at 2.45 GHz (sparam)
+   * - Gain near 2.45 GHz (sparam)
      - 18.54 dB
      - 18.93 dB
      - 19.97 dB

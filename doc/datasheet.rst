@@ -203,19 +203,19 @@ corners with its name.
      - Limit
      - Source
      - Run
-   * - Small-signal gain at 2.45 GHz
+   * - Small-signal gain near 2.45 GHz, interpolated between the sweep's points at 2.375 and 2.516 GHz
      - 18.77 dB
      - 17.08 dB, slow_hot
      - ≥ 12 dB
      - extraction
      - A
-   * - Gain over 10 mismatch samples, tt
+   * - Gain over 10 mismatch samples, tt, read as above
      - 17.25 dB lowest
      -
      - ≥ 12 dB
      - extraction
      - A
-   * - Input return loss S11 at 2.45 GHz
+   * - Input return loss S11 near 2.45 GHz, interpolated between the same points
      - −29.8 dB
      - −13.23 dB, slow_hot
      - ≤ −10 dB
@@ -235,9 +235,9 @@ corners with its name.
      - A
    * - PAE at P1dB
      - 23.5 %
-     - 20.1 %
-     - 20.0 %
-     - 22.8 %
+     - 20.0 %, slow_hot
+     - ≥ 12 %
+     - extraction
      - A
    * - Third harmonic at P1dB
      - −47.8 dBc
@@ -348,7 +348,7 @@ spread most.
      - slow_cold
      - slow_hot
      - fast_cold
-   * - Gain
+   * - Gain near 2.45 GHz, interpolated as above
      - 18.77 dB
      - 18.40 dB
      - 17.08 dB
@@ -359,10 +359,10 @@ spread most.
      - 7.53 dBm
      - 9.17 dBm
    * - PAE at P1dB
-     - 23.7 %
-     - 20.5 %
-     - 19.9 %
-     - 23.6 %
+     - 23.5 %
+     - 20.1 %
+     - 20.0 %
+     - 22.8 %
    * - Peak Vce at P1dB
      - 1.281 V
      - 1.165 V

@@ -1,10 +1,12 @@
 * ==============================================================================
-*  rigel_inductor.spice  Lumped inductor models, Q = 10 at 2.45 GHz
+*  rigel_inductor.spice  Lumped inductor models, Q = 10 before substrate capacitance
 * ==============================================================================
 * The metal DC resistance sits in series, apart from the shunt loss that sets
 * Q at f0, so a DC feed through the inductor drops only rdc. The inner L and
-* shunt R are solved so that the terminal impedance at f0 is exactly
-* (1/q + j) w0 l, which holds both L and Q at their nominal values there.
+* shunt R are solved so that, without cp and cn, the impedance from p to n at
+* f0 is exactly (1/q + j) w0 l, which holds both L and Q at their nominal
+* values there. cp and cn then lower the Q and raise the inductance at the
+* terminals, most in the 18.3 nH input coil.
 *
 * The values are written out in each element with no .param card inside the
 * subcircuits. Each cell netlist can carry its own copy of this file, and

@@ -27,10 +27,10 @@ The figures below come from one run of `make check` on this release's circuits a
 
 | Figure | Bench | Typical | Worst corner | Limit | Source | Status |
 |---|---|---|---|---|---|---|
-| small-signal gain at 2.45 GHz | sparam | 18.77 dB | 17.08 dB, slow_hot | ≥ 12 dB | extraction | met |
-| S11 at 2.45 GHz | sparam | −29.8 dB | −13.23 dB, slow_hot | ≤ −10 dB (stretch) | extraction | met |
+| small-signal gain near 2.45 GHz, interpolated between the sweep's points at 2.375 and 2.516 GHz | sparam | 18.77 dB | 17.08 dB, slow_hot | ≥ 12 dB | extraction | met |
+| S11 near 2.45 GHz, interpolated between the same points | sparam | −29.8 dB | −13.23 dB, slow_hot | ≤ −10 dB (stretch) | extraction | met |
 | stability factor µ, 0.1 to 20 GHz | sparam | 1.018 | 1.016, fast_cold | ≥ 1 (own) | extraction | met |
-| gain over 10 mismatch samples, tt | sparam | 17.25 dB lowest | | ≥ 12 dB | extraction | met |
+| gain over 10 mismatch samples, tt, read as above | sparam | 17.25 dB lowest | | ≥ 12 dB | extraction | met |
 | output P1dB at the pad | power | 9.10 dBm | 7.53 dBm, slow_hot | ≥ 6 dBm | extraction | met |
 | P1dB spread over the four corners | power | 1.63 dB | | | extraction | |
 | PAE at P1dB | power | 23.5 % | 20.0 %, slow_hot | ≥ 12 % | extraction | met |
@@ -103,7 +103,7 @@ Each analog block is an xschem leaf schematic in `cells/`, with the reason for e
 | driver | cells/rigel_driver.sch | npn13G2 pair on split 3 mA tails with rppd degeneration between the emitters, 150 Ω rppd loads on vdd_driver, 50 kΩ from each emitter to ground |
 | output stage | cells/rigel_output_stage.sch | class-AB npn13G2 common-emitter pair whose emitters share a tail node, coupling cap_cmim, a diode-connected npn13G2 fed from vb_out and referred to the tail that mirrors into the bases through 400 Ω rppd feeds, a bounded tail current (4.6 Ω rppd sink, 20 pF bypass and an npn13G2 clamp that takes vb_out once the tail passes about 0.1 V), hold clamps at the bases with slowed gate inverters |
 | balun | cells/rigel_balun.sch | lattice whose shunt inductor is centre-tapped across the collectors with its tap on vcc, a 2f0 common-mode trap (4 pF from each collector to a 0.113 nH inductor), DC block, damped vcc bypass |
-| inductors | spice/rigel_inductor.spice | lumped models with Q = 10 at 2.45 GHz and a separate metal DC resistance, plain and centre-tapped |
+| inductors | spice/rigel_inductor.spice | lumped models whose coil has Q = 10 at 2.45 GHz, with a separate metal DC resistance and 10 fF per nH of substrate capacitance, plain and centre-tapped. The substrate capacitance lowers the Q and raises the inductance that the 18.3 nH input coil shows at its terminals, and the match is tuned with it |
 | sequencer | rtl/rigel_sequencer.sv, spice/rigel_sequencer_cosim.spice, flow/ | enable synchroniser and release counter, run in ngspice's d_cosim with the kit's buffer cells on vlogic, and taken through the stock OpenROAD flow |
 | top | spice/rigel_drive.spice | rigel_core (the analog chain) and rigel_drive (the macro) |
 
@@ -171,7 +171,7 @@ Every bench but model, logic and flow is a plain ngspice deck in `benches/`. The
 
 | Bench | Measures |
 |---|---|
-| sparam | S21 and S11 at 2.45 GHz, stability factor µ from 0.1 to 20 GHz |
+| sparam | S21 and S11 near 2.45 GHz, stability factor µ from 0.1 to 20 GHz |
 | power | swept tone: P1dB, PAE at P1dB, peak Vce of every npn13G2, HD3, each collector's DC level, trough, peak and fundamental, the driver's own compression |
 | balun | balun alone: loss, differential and common-mode impedance at f0 and 2f0, swing balance, DC drop |
 | inductor | Q, inductance and DC resistance of both inductor models |
